@@ -20,8 +20,8 @@ Rhigh trim_high trim_on 10k
 Vm7 vm_src7 0 {vmems}
 Rm7 vm_src7 vmems7 100k
 Cm7 vmems7 0 1n
-Xarray7 vtop7 vdiv7 tb0_7 tb1_7 tb2_7 tb3_7 0 cap_array
-Xswitch7 vmems7 vtop7 vdiv7 tb0_7 tb1_7 tb2_7 tb3_7 sgate clear trim_on trim_on trim_on 0 0 divider_switches
+Xarray7 vtop7 vdiv7 vg7 tb0_7 tb1_7 tb2_7 tb3_7 0 cap_array
+Xswitch7 vmems7 vtop7 vdiv7 vg7 tb0_7 tb1_7 tb2_7 tb3_7 sgate clear trim_on trim_on trim_on 0 0 divider_switches
 Cin7 vdiv7 0 20f
 Cwire7 vdiv7 0 12f
 Cplate_top7 vtop7 0 24f
@@ -34,8 +34,8 @@ Cplate3_7 tb3_7 0 6f
 Vm8 vm_src8 0 {vmems}
 Rm8 vm_src8 vmems8 100k
 Cm8 vmems8 0 1n
-Xarray8 vtop8 vdiv8 tb0_8 tb1_8 tb2_8 tb3_8 0 cap_array
-Xswitch8 vmems8 vtop8 vdiv8 tb0_8 tb1_8 tb2_8 tb3_8 sgate clear 0 0 0 trim_on 0 divider_switches
+Xarray8 vtop8 vdiv8 vg8 tb0_8 tb1_8 tb2_8 tb3_8 0 cap_array
+Xswitch8 vmems8 vtop8 vdiv8 vg8 tb0_8 tb1_8 tb2_8 tb3_8 sgate clear 0 0 0 trim_on 0 divider_switches
 Cin8 vdiv8 0 20f
 Cwire8 vdiv8 0 12f
 Cplate_top8 vtop8 0 24f
@@ -48,8 +48,8 @@ Cplate3_8 tb3_8 0 6f
 Vm9 vm_src9 0 {vmems}
 Rm9 vm_src9 vmems9 100k
 Cm9 vmems9 0 1n
-Xarray9 vtop9 vdiv9 tb0_9 tb1_9 tb2_9 tb3_9 0 cap_array
-Xswitch9 vmems9 vtop9 vdiv9 tb0_9 tb1_9 tb2_9 tb3_9 sgate clear trim_on 0 0 trim_on 0 divider_switches
+Xarray9 vtop9 vdiv9 vg9 tb0_9 tb1_9 tb2_9 tb3_9 0 cap_array
+Xswitch9 vmems9 vtop9 vdiv9 vg9 tb0_9 tb1_9 tb2_9 tb3_9 sgate clear trim_on 0 0 trim_on 0 divider_switches
 Cin9 vdiv9 0 20f
 Cwire9 vdiv9 0 12f
 Cplate_top9 vtop9 0 24f
@@ -70,7 +70,7 @@ Ehold_b1 hold_b1 0 tb1_8 0 1
 Vleak_b1 hold_b1 tb1_copy 0
 Ehold_b2 hold_b2 0 tb2_8 0 1
 Vleak_b2 hold_b2 tb2_copy 0
-Xcopy vmems8 vtop_copy vdiv_copy tb0_copy tb1_copy tb2_copy tb3_copy sgate clear 0 0 0 trim_on 0 divider_switches
+Xcopy vmems8 vtop_copy vdiv_copy vg_copy tb0_copy tb1_copy tb2_copy tb3_copy sgate clear 0 0 0 trim_on 0 divider_switches
 
 .csparam unit_cap={cap_carea*7.45*7.45 + 40e-18*4*7.45}
 .csparam step={step} vref={vref}

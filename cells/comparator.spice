@@ -1,12 +1,12 @@
-.subckt comparator VDIV VREF ITAIL ISTAGE IHYST TRIP VDD VSS
+.subckt comparator VDIV VG VREF ITAIL ISTAGE IHYST TRIP VDD VSS
 
 * INPUT PAIR
 * Bulk-driven, gates at VSS, so the common source sits one VSG above ground and follows the lower well.
 * The kit's lv PMOS leaks about 2.2 pA per um of W from its well to its drain and source at fast_hot, whatever
 * the area, so each side is one narrow device. W/L of 0.03 puts VSG near 0.2 V at fast_hot with VDIV grounded,
 * 3 um2 keeps the pair's share of offset near 13 mV sigma at VDIV.
-xa MIRROR VSS ITAIL VDIV sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.26u pd=1.26u   $ 0.68 pA into VDIV at fast_hot
-xb OUT VSS ITAIL VREF sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.26u pd=1.26u   $ own n-well at VREF
+xa MIRROR VG ITAIL VDIV sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.26u pd=1.26u   $ 0.68 pA into VDIV at fast_hot
+xb OUT VG ITAIL VREF sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.26u pd=1.26u   $ own n-well at VREF
 
 * HYSTERESIS CURRENT
 * IHYST (about 60 pA from the bias mirror) joins the diode side before the decision and the output side after

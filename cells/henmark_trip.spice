@@ -7,12 +7,12 @@ xshift_harvest TRIP HGATE VDD VMEMS VSS level_shifter
 xshift_sample SAMPLE SGATE VDD VMEMS VSS level_shifter
 
 * DIVIDER
-xswitches VMEMS VTOP VDIV TB0 TB1 TB2 TB3 SGATE CLEAR TRIM0 TRIM1 TRIM2 TRIM3 VSS divider_switches
-xarray VTOP VDIV TB0 TB1 TB2 TB3 VSS cap_array
+xswitches VMEMS VTOP VDIV VG TB0 TB1 TB2 TB3 SGATE CLEAR TRIM0 TRIM1 TRIM2 TRIM3 VSS divider_switches
+xarray VTOP VDIV VG TB0 TB1 TB2 TB3 VSS cap_array
 
 * SENSING CORE
 xbias IBIAS ITAIL ISTAGE IHYST VDD VSS bias_mirror
-xcomp VDIV VREF ITAIL ISTAGE IHYST TRIP VDD VSS comparator
+xcomp VDIV VG VREF ITAIL ISTAGE IHYST TRIP VDD VSS comparator
 
 * SEQUENCER
 xseq CLK REFRESH RST_N SAMPLE CLEAR VDD VSS refresh_seq
