@@ -55,13 +55,13 @@ run: logic
 vstore-sweep: logic
 	signoff sim $(CONFIG) ramp --corner typical --at vstore_start=0,1.5,2.9
 
-# Shortest benches at the crossings that the supply and temperature ranges allow.
+# Shortest bench of each block at the crossings of benches/crossings.toml, one run at a time.
+CROSSINGS := ss_hot ff_cold ff_hot_low ff_passives_wcs ss_passives_bcs
+CROSSING_BENCHES := doubler_dc divider hysteresis injection lshift hswitch
 crossings: logic
-	signoff sim $(CONFIG) hysteresis --corner slow_cold --at temp=70
-	signoff sim $(CONFIG) hysteresis --corner fast_hot --at temp=0,70 --at vdd=1.08
-	signoff sim $(CONFIG) injection --corner fast_hot --at vdd=1.08,1.32
-	signoff sim $(CONFIG) lshift --corner slow_cold --at temp=70
-	signoff sim $(CONFIG) lshift --corner fast_hot --at vdd=1.08
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner | grep -E '^(row|[a-z_]+ [a-z_]+:)' || exit 1; \
+	done; done
 
 clean:
 	rm -rf build

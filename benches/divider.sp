@@ -113,22 +113,58 @@ end
 if vdiv_idle = 9 | vdiv_hold = 9 | leak = 9 | vdiv7_idle = 9 | vdiv9_idle = 9
   let missing = 1
 end
-if missing = 0
-  let ratio = vmems_idle/vdiv_idle
-  let lsb_mv = 1e3*vref*(vmems9_idle/vdiv9_idle - vmems7_idle/vdiv7_idle)/2
-  let settle_mv = 1e3*max(abs(vdiv_clear), abs(vtop_clear))
-  let injection_mv = 1e3*(vdiv_release - vtop_release/ratio)
-  let vdiv_cap = ratio*32*unit_cap
-  let leakage_fa = 1e15*leak
-  let droop_mv = -1e3*leak*100m/vdiv_cap*ratio
-  let drift_mv = 1e3*(vdiv_hold - vdiv_idle)*ratio
-  echo "ratio = $&ratio"
-  echo "lsb_mv = $&lsb_mv"
-  echo "settle_mv = $&settle_mv"
-  echo "injection_mv = $&injection_mv"
-  echo "leakage_fa = $&leakage_fa"
-  echo "droop_mv = $&droop_mv"
-  echo "transient drift of VDIV referred to VMEMS, not judged: $&drift_mv mV"
+if missing = 1
+  echo "divider: a measure is missing"
+  quit 1
 end
+let ratio = vmems_idle/vdiv_idle
+let lsb_mv = 1e3*vref*(vmems9_idle/vdiv9_idle - vmems7_idle/vdiv7_idle)/2
+let settle_mv = 1e3*max(abs(vdiv_clear), abs(vtop_clear))
+let injection_mv = 1e3*(vdiv_release - vtop_release/ratio)
+let vdiv_cap = ratio*32*unit_cap
+let leakage_fa = 1e15*leak
+let droop_mv = -1e3*leak*100m/vdiv_cap*ratio
+echo "ratio = $&ratio"
+echo "lsb_mv = $&lsb_mv"
+echo "settle_mv = $&settle_mv"
+echo "injection_mv = $&injection_mv"
+echo "leakage_fa = $&leakage_fa"
+echo "droop_mv = $&droop_mv"
+
+* HOLD DRIFT
+* VDIV's own charge over the 100 ms hold, referred to VMEMS, so the recovery of VMEMS after the sample
+* does not count. Run again with a fifth of the maximum step: a drift that moves with the step is rounding.
+let vmems_hold = 9
+meas tran vmems_hold find v(vmems8) at=t_hold > /dev/null
+if vmems_hold = 9
+  echo "divider: a hold measure is missing"
+  quit 1
+end
+let drift_coarse = 1e3*((vdiv_hold - vdiv_idle)*ratio - (vmems_hold - vmems_idle))
+set coarse_value = $&drift_coarse
+set ratio_value = $&ratio
+set idle_value = $&t_idle
+set hold_value = $&t_hold
+tran 0.1u 100.22m 0 40u
+let drift_coarse = $coarse_value
+let ratio = $ratio_value
+let t_idle = $idle_value
+let t_hold = $hold_value
+let vdiv_idle = 9
+let vdiv_hold = 9
+let vmems_idle = 9
+let vmems_hold = 9
+meas tran vdiv_idle find v(vdiv8) at=t_idle > /dev/null
+meas tran vdiv_hold find v(vdiv8) at=t_hold > /dev/null
+meas tran vmems_idle find v(vmems8) at=t_idle > /dev/null
+meas tran vmems_hold find v(vmems8) at=t_hold > /dev/null
+if vdiv_idle = 9 | vdiv_hold = 9 | vmems_idle = 9 | vmems_hold = 9
+  echo "divider: a hold measure is missing"
+  quit 1
+end
+let hold_drift_mv = 1e3*((vdiv_hold - vdiv_idle)*ratio - (vmems_hold - vmems_idle))
+let hold_step_mv = abs(hold_drift_mv - drift_coarse)
+echo "hold_drift_mv = $&hold_drift_mv"
+echo "hold_step_mv = $&hold_step_mv"
 .endc
 .end
