@@ -1,11 +1,13 @@
 PYTHON ?= python3
 CONFIG := signoff/henmark_trip.toml
+CORE_CONFIG := signoff/sense_core.toml
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all logic seq tables test signoff pending check run vstore-sweep crossings clean
+.PHONY: all logic layout merged snapshot seq tables test signoff sense-core pending check run vstore-sweep crossings clean
 
-all: logic
+all: logic merged
 
 # LOGIC
 logic: build/spice/refresh_seq.spice
@@ -25,6 +27,31 @@ seq: logic
 	sed -i 's|\.\./build/spice/|../spice/|' build/seq/seq.sp
 	cd build/seq && PDK=ihp-sg13g2 ngspice -b seq.sp | grep -E '^[a-z_]+ = '
 
+# SENSING CORE LAYOUT
+layout: build/gds/cap_array.gds
+
+# IHP PCells run one at a time in KLayout, with the kit's technology on KLAYOUT_PATH.
+build/pcell/cmim_unit.gds: layout/cmim_unit.py
+	mkdir -p build/pcell
+	KLAYOUT_PATH=$(KLAYOUT_KIT) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache UNIT_GDS=$@ klayout -zz -r layout/cmim_unit.py
+
+build/gds/cap_array.gds: layout/sense_core.py build/pcell/cmim_unit.gds
+	$(PYTHON) layout/sense_core.py --unit build/pcell/cmim_unit.gds --output build/gds
+
+# Parallel units merged into one device per plate pair, so VDIV holds in long transients.
+merged: build/merged/cap_array.spice
+
+build/extracted/cap_array.spice: build/gds/cap_array.gds cells/cap_array.spice
+	signoff extract -D merged= $(CORE_CONFIG) cap_array
+
+build/merged/cap_array.spice: build/extracted/cap_array.spice tools/merge_units.py
+	$(PYTHON) tools/merge_units.py $< $@
+
+snapshot: doc/cap_array.png
+
+doc/cap_array.png: build/gds/cap_array.gds layout/snapshot.py
+	KLAYOUT_PATH=$(KLAYOUT_KIT) SNAPSHOT_GDS=$< SNAPSHOT_PNG=$@ klayout -zz -r layout/snapshot.py
+
 # DEVICE TABLES
 tables:
 	$(PYTHON) tools/gmid.py
@@ -34,16 +61,21 @@ test: logic
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-signoff: logic
+signoff: logic merged
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
+
+sense-core: merged
+	signoff run $(CORE_CONFIG)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # The pending list is printed whatever the verdict, and the verdict decides the exit code.
-check: tables test
-	status=0; signoff run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+check: tables test merged
+	status=0; signoff run $(CONFIG) || status=$$?; signoff run $(CORE_CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 # WHOLE MACRO AT TYPICAL
 run: logic

@@ -1,0 +1,509 @@
+import argparse
+import math
+import os
+import sys
+
+import gdstk
+
+# ARRAY COUNTS
+CTOP = 32
+CBOT = 77
+TRIM = (1, 2, 4, 8)                # TB0 to TB3
+CX = 1
+CY = 3
+ROWS = 8                           # active rows, even; CTOP takes whole columns
+
+# UNIT AND PITCH (um)
+UNIT_GDS = "build/pcell/cmim_unit.gds"
+UNIT_CELL = "cmim_unit"
+UNIT = 7.45                        # MIM side of the kit's cmim PCell
+PLATE = 0.6                        # Metal5 bottom plate beyond the MIM (MIM.c)
+GAP = 2.2                          # MIM to MIM between neighbours
+CHANNEL = 8.0                      # MIM to MIM across the central routing channel
+TRACK = 0.3                        # Metal4 track width in the channel
+TRACKS = {"VG": 0.6, "TB3": 1.6, "TB2": 2.4, "TB1": 3.4, "TB0": 4.6}   # centres above the lower plates
+VDIV_LINE = (1.1, 2.9)             # VDIV on TopMetal1 in the channel, above the lower plates
+BRIDGE = 3.0                       # width of a plate-to-plate strap
+
+# LAYERS
+LAYERS = {
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+# VIAS: size, space, enclosure below, enclosure above
+VIAS = {
+    "Via4": (0.19, 0.22, 0.1, 0.1, "Metal4", "Metal5"),
+    "TopVia1": (0.42, 0.42, 0.1, 0.42, "Metal5", "TopMetal1"),
+}
+
+# PLATE NETS: group -> (top plate, bottom plate)
+NETS = {
+    "CTOP": ("VDIV", "VTOP"),
+    "CBOT": ("VDIV", "VSS"),
+    "TB0": ("VDIV", "TB0"), "TB1": ("VDIV", "TB1"), "TB2": ("VDIV", "TB2"), "TB3": ("VDIV", "TB3"),
+    "CX": ("VDIV", "VG"),
+    "CY": ("VG", "VSS"),
+    "DUMMY": ("VSS", "VSS"),
+}
+SYMBOLS = {"CTOP": "T", "CBOT": "B", "TB0": "0", "TB1": "1", "TB2": "2", "TB3": "3",
+           "CX": "X", "CY": "Y", "DUMMY": "d"}
+
+
+# SHARED PIECES
+def read_unit(path, name):
+    library = gdstk.read_gds(path)
+    for cell in library.cells:
+        if cell.name == name:
+            return cell
+    raise SystemExit(f"{path} holds no cell {name}")
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=number, datatype=datatype))
+
+
+def via(cell, kind, x, y, columns=1, rows=1):
+    """Via array centred on (x, y) with its landing on both metals."""
+    size, space, below, above, lower, upper = VIAS[kind]
+    width = columns * size + (columns - 1) * space
+    height = rows * size + (rows - 1) * space
+    left, bottom = x - width / 2, y - height / 2
+    for column in range(columns):
+        for row in range(rows):
+            x0 = left + column * (size + space)
+            y0 = bottom + row * (size + space)
+            box(cell, kind, x0, y0, x0 + size, y0 + size)
+    box(cell, lower, left - below, bottom - below, left + width + below, bottom + height + below)
+    box(cell, upper, left - above, bottom - above, left + width + above, bottom + height + above)
+
+
+def port(cell, name, layer, x0, y0, x1, y1):
+    number, _ = LAYERS[layer]
+    box(cell, layer, x0, y0, x1, y1)
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=PIN_DATATYPE))
+    centre = ((x0 + x1) / 2, (y0 + y1) / 2)
+    cell.add(gdstk.Label(name, centre, layer=number, texttype=PIN_DATATYPE))
+    cell.add(gdstk.Label(name, centre, layer=number, texttype=TEXT_DATATYPE))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# CAP ARRAY PLACEMENT
+def columns_for(total, rows, ctop):
+    columns = math.ceil(total / rows)
+    columns += columns % 2
+    return max(columns, 2 * (ctop // rows) + 6)
+
+
+def partner(cell, rows, columns):
+    row, column = cell
+    return rows - 1 - row, columns - 1 - column
+
+
+def place_cap_array(ctop=CTOP, cbot=CBOT, trim=TRIM, cx=CX, cy=CY, rows=ROWS):
+    """Group of every active cell, common-centroid about the array centre."""
+    if rows % 2 or rows < 4:
+        raise SystemExit("ROWS must be even and at least 4")
+    if cx != 1 or trim[0] != 1 or cy not in (2, 3):
+        raise SystemExit("the centre holds one CX, one TB0 unit and two or three CY units")
+    if ctop % (2 * rows):
+        raise SystemExit("CTOP must fill whole column pairs")
+    if any(count % 2 for count in trim[1:]):
+        raise SystemExit("TB1 and up must have even counts")
+
+    total = ctop + cbot + sum(trim) + cx + cy
+    columns = columns_for(total, rows, ctop)
+    upper, lower = rows // 2 - 1, rows // 2
+    left, right = columns // 2 - 1, columns // 2
+    plan = {}
+
+    def pair(cell, group, other=None):
+        mate = partner(cell, rows, columns)
+        if cell in plan or mate in plan:
+            raise SystemExit(f"cell {cell} placed twice")
+        plan[cell] = group
+        plan[mate] = other or group
+
+    # CENTRE
+    pair((upper, left), "CX", "TB0")
+    pair((upper, right), "CY")
+    single = None
+    if cy == 3:
+        single = (lower, left - 1)
+        plan[(upper, right + 1)] = "CY"
+
+    # CTOP COLUMNS
+    pairs = ctop // (2 * rows)
+    step = (columns // 2) // pairs
+    for index in range(pairs):
+        column = step // 2 - 1 + index * step
+        for row in range(rows):
+            pair((row, column), "CTOP")
+
+    # TRIM ALONG THE CHANNEL
+    spine = sorted((column for column in range(columns) if (upper, column) not in plan),
+                   key=lambda column: (abs(column - (columns - 1) / 2), column))
+    for bit, count in enumerate(trim[1:], start=1):
+        for _ in range(count // 2):
+            free = [column for column in spine
+                    if (upper, column) not in plan and partner((upper, column), rows, columns) not in plan]
+            if not free:
+                raise SystemExit(f"no channel cell left for TB{bit}")
+            pair((upper, free[0]), f"TB{bit}")
+
+    # CBOT AND SPARE CELLS
+    remaining = cbot
+    if single:
+        plan[single] = "CBOT"
+        remaining -= 1
+    free = [(row, column) for row in range(rows) for column in range(columns) if (row, column) not in plan]
+    spare = len(free) - remaining
+    edge = [cell for cell in free if cell[0] in (0, rows - 1) or cell[1] in (0, columns - 1)]
+    edge.sort(key=lambda cell: -abs(cell[0] - (rows - 1) / 2) - abs(cell[1] - (columns - 1) / 2))
+    if remaining % 2:
+        corner = edge.pop(0)
+        edge.remove(partner(corner, rows, columns))
+        pair(corner, "CBOT", "DUMMY")
+        spare -= 1
+    while spare > 0:
+        corner = edge.pop(0)
+        edge.remove(partner(corner, rows, columns))
+        pair(corner, "DUMMY")
+        spare -= 2
+    for cell in free:
+        plan.setdefault(cell, "CBOT")
+
+    counts = {group: sum(1 for value in plan.values() if value == group) for group in NETS}
+    wanted = {"CTOP": ctop, "CBOT": cbot, "CX": cx, "CY": cy}
+    wanted.update({f"TB{bit}": count for bit, count in enumerate(trim)})
+    for group, count in wanted.items():
+        if counts[group] != count:
+            raise SystemExit(f"{group} placed {counts[group]} times, wanted {count}")
+    return plan, rows, columns
+
+
+def centroids(plan, rows, columns):
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    result = {}
+    for group in NETS:
+        cells = [cell for cell, value in plan.items() if value == group]
+        if cells:
+            row = sum(cell[0] for cell in cells) / len(cells) - centre[0]
+            column = sum(cell[1] for cell in cells) / len(cells) - centre[1]
+            result[group] = (len(cells), row, column)
+    return result
+
+
+def text_map(plan, rows, columns):
+    lines = []
+    for row in range(-1, rows + 1):
+        if row == rows // 2:
+            lines.append("   " + "-" * (2 * columns + 3))
+        symbols = [SYMBOLS[plan.get((row, column), "DUMMY")] for column in range(-1, columns + 1)]
+        lines.append(f"{row:>2} " + " ".join(symbols))
+    return "\n".join(lines)
+
+
+def clusters(plan, rows, columns, net):
+    """Cells whose bottom plates are joined by Metal5 straps, the channel being a cut."""
+    cells = {cell for cell, group in plan.items() if NETS[group][1] == net}
+    seen, result = set(), []
+    for start in sorted(cells):
+        if start in seen:
+            continue
+        group, stack = [], [start]
+        seen.add(start)
+        while stack:
+            row, column = stack.pop()
+            group.append((row, column))
+            for step_row, step_column in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                other = (row + step_row, column + step_column)
+                if other in cells and other not in seen and not crosses_channel((row, column), other, rows):
+                    seen.add(other)
+                    stack.append(other)
+        result.append(sorted(group))
+    return result
+
+
+def crosses_channel(one, other, rows):
+    return {one[0], other[0]} == {rows // 2 - 1, rows // 2}
+
+
+# CAP ARRAY DRAWING
+class Grid:
+    def __init__(self, rows, columns):
+        self.rows, self.columns = rows, columns
+        self.pitch = UNIT + GAP
+
+    def x(self, column):
+        return snap(column * self.pitch)
+
+    def y(self, row):
+        """Bottom of the MIM in this row; row 0 is at the top and rows below the channel drop further."""
+        drop = CHANNEL - GAP if row >= self.rows // 2 else 0.0
+        return snap(-row * self.pitch - drop)
+
+    def centre(self, cell):
+        row, column = cell
+        return self.x(column) + UNIT / 2, self.y(row) + UNIT / 2
+
+    def channel(self):
+        """MIM edges bounding the channel: top of the lower row, bottom of the upper row."""
+        return self.y(self.rows // 2) + UNIT, self.y(self.rows // 2 - 1)
+
+
+def bridge(cell, layer, grid, one, other):
+    (x0, y0), (x1, y1) = grid.centre(one), grid.centre(other)
+    half = BRIDGE / 2
+    if y0 == y1:
+        box(cell, layer, min(x0, x1), y0 - half, max(x0, x1), y0 + half)
+    else:
+        box(cell, layer, x0 - half, min(y0, y1), x0 + half, max(y0, y1))
+
+
+def ring_cells(rows, columns):
+    cells = [(row, column) for row in (-1, rows) for column in range(-1, columns + 1)]
+    cells += [(row, column) for row in range(rows) for column in (-1, columns)]
+    return cells
+
+
+def outward(cell, rows, columns):
+    row, column = cell
+    if row == -1:
+        return 0, 1
+    if row == rows:
+        return 0, -1
+    return (-1, 0) if column == -1 else (1, 0)
+
+
+def draw_cap_array(unit, plan, rows, columns, name="cap_array"):
+    grid = Grid(rows, columns)
+    cell = gdstk.Cell(name)
+    upper, lower = rows // 2 - 1, rows // 2
+    channel_low, channel_high = grid.channel()
+    ring = ring_cells(rows, columns)
+    groups = dict(plan)
+    groups.update({position: "DUMMY" for position in ring})
+
+    # UNITS
+    for position in groups:
+        row, column = position
+        cell.add(gdstk.Reference(unit, (grid.x(column), grid.y(row))))
+
+    # RING EXTENT AND BUSES
+    left = grid.x(-1)
+    right = grid.x(columns) + UNIT
+    top = grid.y(-1) + UNIT
+    bottom = grid.y(rows)
+    bus_width = 1.0
+    vss_offset, vtop_offset = 3.4, 5.2
+    tie_via, tie_pad = 1.71, 2.6
+
+    def loop(offset):
+        inner = offset
+        outer = offset + bus_width
+        opening = (channel_low + PLATE + min(TRACKS.values()) - TRACK / 2 - 0.4,
+                   channel_low + PLATE + max(TRACKS.values()) + TRACK / 2 + 0.4)
+        box(cell, "Metal4", left - outer, top + inner, right + outer, top + outer)
+        box(cell, "Metal4", left - outer, bottom - outer, right + outer, bottom - inner)
+        box(cell, "Metal4", right + inner, bottom - outer, right + outer, top + outer)
+        box(cell, "Metal4", left - outer, opening[1], left - inner, top + outer)
+        box(cell, "Metal4", left - outer, bottom - outer, left - inner, opening[0])
+        return offset + bus_width / 2
+
+    vss_line = loop(vss_offset)
+    vtop_line = loop(vtop_offset)
+    port(cell, "VSS", "Metal4", right - 20, top + vss_offset, right - 10, top + vss_offset + bus_width)
+    port(cell, "VTOP", "Metal4", right - 20, top + vtop_offset, right - 10, top + vtop_offset + bus_width)
+
+    # DUMMY TIES
+    # Each ring unit ties its top plate to its own bottom plate outside the MIM and reaches the VSS bus.
+    for position in ring:
+        x, y = grid.centre(position)
+        dx, dy = outward(position, rows, columns)
+        edge = UNIT / 2
+        if dx:
+            side = x + dx * edge
+            box(cell, "TopMetal1", side - dx * 0.5, y - 1.5, side + dx * tie_pad, y + 1.5)
+            box(cell, "Metal5", side - dx * 0.5, y - 0.6, side + dx * (vss_line + 0.3), y + 0.6)
+            via(cell, "TopVia1", side + dx * tie_via, y)
+            via(cell, "Via4", side + dx * vss_line, y)
+        else:
+            side = y + dy * edge
+            box(cell, "TopMetal1", x - 1.5, side - dy * 0.5, x + 1.5, side + dy * tie_pad)
+            box(cell, "Metal5", x - 0.6, side - dy * 0.5, x + 0.6, side + dy * (vss_line + 0.3))
+            via(cell, "TopVia1", x, side + dy * tie_via)
+            via(cell, "Via4", x, side + dy * vss_line)
+
+    # BOTTOM PLATE STRAPS
+    for position, group in groups.items():
+        net = NETS[group][1]
+        if net in TRACKS:
+            continue
+        for step in ((0, 1), (1, 0)):
+            other = (position[0] + step[0], position[1] + step[1])
+            if other not in groups or NETS[groups[other]][1] != net:
+                continue
+            if crosses_channel(position, other, rows):
+                continue
+            if position in ring and other in ring:
+                continue
+            bridge(cell, "Metal5", grid, position, other)
+
+    # TOP PLATE STRAPS
+    for position, group in plan.items():
+        net = NETS[group][0]
+        for step in ((0, 1), (1, 0), (0, -1), (-1, 0)):
+            other = (position[0] + step[0], position[1] + step[1])
+            if crosses_channel(position, other, rows):
+                continue
+            if net == "VDIV" and step in ((0, 1), (1, 0)) and NETS[plan.get(other, "DUMMY")][0] == "VDIV" \
+                    and other in plan:
+                bridge(cell, "TopMetal1", grid, position, other)
+            if net == "VSS" and other in ring:
+                bridge(cell, "TopMetal1", grid, position, other)
+                break
+
+    # VTOP EXITS
+    used = set()
+    for group in clusters(plan, rows, columns, "VTOP"):
+        edge_cells = [position for position in group if position[0] in (0, rows - 1)]
+        if not edge_cells:
+            raise SystemExit(f"VTOP cluster {group} does not reach the top or bottom edge")
+        row, column = edge_cells[0]
+        dy = 1 if row == 0 else -1
+        gap_side = next((side for side in (1, -1) if (row, column, side) not in used), None)
+        used.add((row, column, gap_side))
+        gap_x = snap(grid.x(column) + (UNIT + GAP / 2 if gap_side > 0 else -GAP / 2))
+        plate_edge = grid.y(row) + (UNIT + PLATE if dy > 0 else -PLATE)
+        end = (top if dy > 0 else bottom) + dy * vtop_line
+        box(cell, "Metal5", gap_x - 0.2, plate_edge - dy * 0.2, gap_x + 0.2, end + dy * 0.3)
+        inner_x = grid.x(column) + (UNIT + PLATE - 0.1 if gap_side > 0 else -PLATE + 0.1)
+        box(cell, "Metal5", gap_x, plate_edge - dy * 0.2, inner_x, plate_edge + dy * 0.3)
+        via(cell, "Via4", gap_x, end)
+
+    # CHANNEL
+    # Every bottom plate on a trim node or on VG drops onto its own Metal4 track in the channel. TB0 keeps the
+    # widest space to the other tracks, because any coupling on TB0 moves the trim step directly.
+    tracks = {net: snap(channel_low + PLATE + offset) for net, offset in TRACKS.items()}
+    channel_end = left - vtop_offset - bus_width - 4.0
+    reach = {net: channel_end for net in tracks}
+    for position, group in plan.items():
+        row, column = position
+        bottom, top_net = NETS[group][1], NETS[group][0]
+        if bottom not in tracks and top_net != "VG":
+            continue
+        if row not in (upper, lower):
+            raise SystemExit(f"{group} at {position} is off the channel")
+        centre = grid.centre(position)[0]
+        into = 1 if row == upper else -1
+        if bottom in tracks:
+            x = centre - 1.5 * into
+            plate_edge = channel_high - PLATE if row == upper else channel_low + PLATE
+            target = tracks[bottom]
+            box(cell, "Metal5", x - 0.3, plate_edge + 0.2 * into, x + 0.3, target)
+            via(cell, "Via4", x, target)
+            reach[bottom] = max(reach[bottom], x + 0.3)
+        if top_net == "VG":
+            # The TopVia1 sits where its TopMetal1 pad clears the plates of the far row.
+            target = tracks["VG"]
+            landing = snap(min(max(target, channel_low + 2.4), channel_high - 2.4))
+            plate_edge = channel_high if row == upper else channel_low
+            box(cell, "TopMetal1", centre - BRIDGE / 2, plate_edge + 0.5 * into,
+                centre + BRIDGE / 2, landing - 0.63 * into)
+            via(cell, "TopVia1", centre, landing)
+            box(cell, "Metal5", centre - 0.31, min(landing, target) - 0.1, centre + 0.31, max(landing, target) + 0.1)
+            via(cell, "Via4", centre, target)
+            reach["VG"] = max(reach["VG"], centre + 0.3)
+    for net, y in tracks.items():
+        box(cell, "Metal4", channel_end, y - TRACK / 2, reach[net], y + TRACK / 2)
+        port(cell, net, "Metal4", channel_end, y - TRACK / 2, channel_end + 2.0, y + TRACK / 2)
+
+    # VDIV ACROSS THE CHANNEL
+    line_low = snap(channel_low + PLATE + VDIV_LINE[0])
+    line_high = snap(channel_low + PLATE + VDIV_LINE[1])
+    vdiv_end = vdiv_reach(plan, grid)
+    box(cell, "TopMetal1", channel_end, line_low, vdiv_end, line_high)
+    port(cell, "VDIV", "TopMetal1", channel_end, line_low, channel_end + 2.0, line_high)
+    for position, group in plan.items():
+        row, column = position
+        x = grid.centre(position)[0]
+        if row not in (upper, lower) or NETS[group][0] != "VDIV" or x + BRIDGE / 2 > vdiv_end:
+            continue
+        if row == upper:
+            box(cell, "TopMetal1", x - BRIDGE / 2, line_high - 0.1, x + BRIDGE / 2, channel_high + 0.5)
+        else:
+            box(cell, "TopMetal1", x - BRIDGE / 2, channel_low - 0.5, x + BRIDGE / 2, line_low + 0.1)
+    return cell
+
+
+def vdiv_reach(plan, grid):
+    """Right end of the VDIV line in the channel, short of the first VG stub."""
+    stubs = [grid.centre(cell)[0] for cell, group in plan.items() if NETS[group][0] == "VG"]
+    return min(stubs) - BRIDGE / 2 - 1.7
+
+
+def check_vdiv(plan, rows, columns):
+    """Top plates on VDIV form one net through the straps and the left part of the channel."""
+    grid = Grid(rows, columns)
+    upper, lower = rows // 2 - 1, rows // 2
+    end = vdiv_reach(plan, grid)
+    cells = {cell for cell, group in plan.items() if NETS[group][0] == "VDIV"}
+    channel = {cell for cell in cells if cell[0] in (upper, lower) and grid.centre(cell)[0] + BRIDGE / 2 <= end}
+    start = next(iter(channel))
+    seen, stack = {start} | channel, list(channel)
+    while stack:
+        row, column = stack.pop()
+        for step_row, step_column in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            other = (row + step_row, column + step_column)
+            if other in cells and other not in seen and not crosses_channel((row, column), other, rows):
+                seen.add(other)
+                stack.append(other)
+    if seen != cells:
+        raise SystemExit(f"VDIV top plates not joined: {sorted(cells - seen)}")
+
+
+def check_vss(plan, rows, columns):
+    for group in clusters(plan, rows, columns, "VSS"):
+        if not any(row in (0, rows - 1) or column in (0, columns - 1) for row, column in group):
+            raise SystemExit(f"VSS cluster {group} does not reach the dummy ring")
+
+
+# MAIN
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--unit", default=UNIT_GDS)
+    parser.add_argument("--output", default="build/gds")
+    parser.add_argument("--cbot", type=int, default=CBOT)
+    arguments = parser.parse_args()
+
+    unit = read_unit(arguments.unit, UNIT_CELL)
+    plan, rows, columns = place_cap_array(cbot=arguments.cbot)
+    check_vdiv(plan, rows, columns)
+    check_vss(plan, rows, columns)
+    array = draw_cap_array(unit, plan, rows, columns)
+
+    library = gdstk.Library("sense_core", unit=1e-6, precision=1e-9)
+    library.add(array, unit)
+    os.makedirs(arguments.output, exist_ok=True)
+    path = os.path.join(arguments.output, "cap_array.gds")
+    library.write_gds(path)
+
+    (x0, y0), (x1, y1) = array.bounding_box()
+    print(f"cap_array: {rows} x {columns} units in a ring of dummies, pitch {UNIT + GAP:.2f} um, "
+          f"{x1 - x0:.1f} x {y1 - y0:.1f} um, written to {path}")
+    print(text_map(plan, rows, columns))
+    for group, (count, row, column) in centroids(plan, rows, columns).items():
+        print(f"{group:>5} {count:>3} units, centroid off centre by {row:+.2f} rows {column:+.2f} columns")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
