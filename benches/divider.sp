@@ -23,12 +23,6 @@ Cm7 vmems7 0 1n
 Xarray7 vtop7 vdiv7 vg7 tb0_7 tb1_7 tb2_7 tb3_7 0 cap_array
 Xswitch7 vmems7 vtop7 vdiv7 vg7 tb0_7 tb1_7 tb2_7 tb3_7 sgate clear trim_on trim_on trim_on 0 0 divider_switches
 Cin7 vdiv7 0 20f
-Cwire7 vdiv7 0 12f
-Cplate_top7 vtop7 0 24f
-Cplate0_7 tb0_7 0 0.75f
-Cplate1_7 tb1_7 0 1.5f
-Cplate2_7 tb2_7 0 3f
-Cplate3_7 tb3_7 0 6f
 
 * CODE 8
 Vm8 vm_src8 0 {vmems}
@@ -37,12 +31,6 @@ Cm8 vmems8 0 1n
 Xarray8 vtop8 vdiv8 vg8 tb0_8 tb1_8 tb2_8 tb3_8 0 cap_array
 Xswitch8 vmems8 vtop8 vdiv8 vg8 tb0_8 tb1_8 tb2_8 tb3_8 sgate clear 0 0 0 trim_on 0 divider_switches
 Cin8 vdiv8 0 20f
-Cwire8 vdiv8 0 12f
-Cplate_top8 vtop8 0 24f
-Cplate0_8 tb0_8 0 0.75f
-Cplate1_8 tb1_8 0 1.5f
-Cplate2_8 tb2_8 0 3f
-Cplate3_8 tb3_8 0 6f
 
 * CODE 9
 Vm9 vm_src9 0 {vmems}
@@ -51,12 +39,6 @@ Cm9 vmems9 0 1n
 Xarray9 vtop9 vdiv9 vg9 tb0_9 tb1_9 tb2_9 tb3_9 0 cap_array
 Xswitch9 vmems9 vtop9 vdiv9 vg9 tb0_9 tb1_9 tb2_9 tb3_9 sgate clear trim_on 0 0 trim_on 0 divider_switches
 Cin9 vdiv9 0 20f
-Cwire9 vdiv9 0 12f
-Cplate_top9 vtop9 0 24f
-Cplate0_9 tb0_9 0 0.75f
-Cplate1_9 tb1_9 0 1.5f
-Cplate2_9 tb2_9 0 3f
-Cplate3_9 tb3_9 0 6f
 
 * HOLD LEAKAGE
 * A copy of the code 8 switches is held at the voltages of the code 8 divider, and its pin currents give the droop.

@@ -18,9 +18,8 @@ xcomp VDIV VG VREF ITAIL ISTAGE IHYST TRIP VDD VSS comparator
 xseq CLK REFRESH RST_N SAMPLE CLEAR VDD VSS refresh_seq
 
 * WIRE LOADS
-* Estimates for a compact floorplan: VDIV and VTOP stay inside the array, the gates run about 100 um.
-xw_vdiv VDIV VSS cparasitic c=8f
-xw_vtop VTOP VSS cparasitic c=10f
+* Estimates for a compact floorplan, the gates running about 100 um. The drawn array carries its own wiring
+* and plate parasitics in its extraction.
 xw_hgate HGATE VSS cparasitic c=10f
 xw_sgate SGATE VSS cparasitic c=10f
 xw_trip TRIP VSS cparasitic c=15f
@@ -28,11 +27,4 @@ xw_sample SAMPLE VSS cparasitic c=5f
 xw_clear CLEAR VSS cparasitic c=10f
 xw_vmems VMEMS VSS cparasitic c=30f
 
-* BOTTOM PLATES
-* The Metal5 plates of the array face the substrate, so their parasitic lands on VTOP and the trim nodes.
-xp_vtop VTOP VSS cparasitic c=24f
-xp_tb0 TB0 VSS cparasitic c=0.75f
-xp_tb1 TB1 VSS cparasitic c=1.5f
-xp_tb2 TB2 VSS cparasitic c=3f
-xp_tb3 TB3 VSS cparasitic c=6f
 .ends henmark_trip
