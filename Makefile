@@ -7,7 +7,7 @@ CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 
 .PHONY: all logic layout merged snapshot seq tables test signoff sense-core pending check run vstore-sweep crossings clean
 
-all: logic merged
+all: logic merged layout
 
 # LOGIC
 logic: build/spice/refresh_seq.spice
@@ -28,15 +28,33 @@ seq: logic
 	cd build/seq && PDK=ihp-sg13g2 ngspice -b seq.sp | grep -E '^[a-z_]+ = '
 
 # SENSING CORE LAYOUT
-layout: build/gds/cap_array.gds
+CORE_CELLS := cap_array bias_mirror comparator
+CORE_SCRIPTS := layout/sense_core.py layout/comparator_cell.py layout/shapes.py
+layout: $(CORE_CELLS:%=build/gds/%.gds)
 
-# IHP PCells run one at a time in KLayout, with the kit's technology on KLAYOUT_PATH.
-build/pcell/cmim_unit.gds: layout/cmim_unit.py
+# The PCell list of a cell is only replaced when it changes, so an edit elsewhere in the scripts does not
+# redraw every PCell.
+$(CORE_CELLS:%=build/pcell/%.list): build/pcell/%.list: $(CORE_SCRIPTS)
 	mkdir -p build/pcell
-	KLAYOUT_PATH=$(KLAYOUT_KIT) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache UNIT_GDS=$@ klayout -zz -r layout/cmim_unit.py
+	$(PYTHON) layout/sense_core.py --list $* > $@.new
+	if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
-build/gds/cap_array.gds: layout/sense_core.py build/pcell/cmim_unit.gds
-	$(PYTHON) layout/sense_core.py --unit build/pcell/cmim_unit.gds --output build/gds
+# IHP PCells run one at a time in KLayout, with the kit's technology on KLAYOUT_PATH. The order-only
+# prerequisites keep make -j from starting two cells' PCells together.
+$(CORE_CELLS:%=build/pcell/%.done): build/pcell/%.done: build/pcell/%.list layout/pcell.py
+	while read name kind parameters; do \
+	  KLAYOUT_PATH=$(KLAYOUT_KIT) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache PCELL=$$kind \
+	  PCELL_PARAMS="$$parameters" PCELL_GDS=build/pcell/$$name.gds klayout -zz -r layout/pcell.py || exit 1; \
+	done < $<
+	touch $@
+
+build/pcell/bias_mirror.done: | build/pcell/cap_array.done
+build/pcell/comparator.done: | build/pcell/bias_mirror.done
+
+$(CORE_CELLS:%=build/gds/%.gds): build/gds/%.gds: build/pcell/%.done $(CORE_SCRIPTS)
+	$(PYTHON) layout/sense_core.py --pcells build/pcell --output build/gds $*
+
+build/gds/comparator.gds: cells/comparator.spice
 
 # Parallel units merged into one device per plate pair, so VDIV holds in long transients.
 merged: build/merged/cap_array.spice
@@ -47,10 +65,14 @@ build/extracted/cap_array.spice: build/gds/cap_array.gds cells/cap_array.spice
 build/merged/cap_array.spice: build/extracted/cap_array.spice tools/merge_units.py
 	$(PYTHON) tools/merge_units.py $< $@
 
-snapshot: doc/cap_array.png
+snapshot: $(CORE_CELLS:%=doc/%.png)
 
-doc/cap_array.png: build/gds/cap_array.gds layout/snapshot.py
-	KLAYOUT_PATH=$(KLAYOUT_KIT) SNAPSHOT_GDS=$< SNAPSHOT_PNG=$@ klayout -zz -r layout/snapshot.py
+doc/cap_array.png: SNAPSHOT_SIZE = 900x540
+doc/bias_mirror.png: SNAPSHOT_SIZE = 480x480
+doc/comparator.png: SNAPSHOT_SIZE = 1000x200
+
+doc/%.png: build/gds/%.gds layout/snapshot.py
+	KLAYOUT_PATH=$(KLAYOUT_KIT) SNAPSHOT_GDS=$< SNAPSHOT_PNG=$@ SNAPSHOT_SIZE=$(SNAPSHOT_SIZE) klayout -zz -r layout/snapshot.py
 
 # DEVICE TABLES
 tables:
@@ -61,11 +83,11 @@ test: logic
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-signoff: logic merged
+signoff: logic merged layout
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
-sense-core: merged
+sense-core: merged layout
 	signoff run $(CORE_CONFIG)
 
 pending:
@@ -73,7 +95,7 @@ pending:
 	@cat signoff/pending
 
 # The pending list is printed whatever the verdict, and the verdict decides the exit code.
-check: tables test merged
+check: tables test merged layout
 	status=0; signoff run $(CONFIG) || status=$$?; signoff run $(CORE_CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -1,4 +1,5 @@
 Comparator delay from 10 mV overdrive above the rising threshold
+.include ../cells/input_wells.spice
 
 .param low={vref-0.05} high={vref+0.1} edge=75m
 .csparam vhalf={vdd/2}
@@ -6,21 +7,35 @@ Comparator delay from 10 mV overdrive above the rising threshold
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
+vmems vmems 0 {vmems}
 ibias ibias 0 {ibias}
 cibias ibias 0 1p
 vref vref_source 0 {vref}
 rref vref_source vref 100k
 cref vref 0 1p
 
+* CLEAR
+* One CLK period (30.5 us) from t = 0, with the gates of a logic output behind 10 kOhm.
+.param clear_end=30.5u logic_edge=100n release=40u
+vclear clear_source 0 pwl(0 {vdd} {clear_end} {vdd} {clear_end+logic_edge} 0)
+rclear clear_source clear 10k
+
 * VDIV
-* 100 kOhm into the divider's 10.6 pF gives a 1 us edge at VDIV.
-vdiv div_source 0 pwl(0 {low} 5m {low} {5m+edge} {high})
+* At 0 V through CLEAR, then to LOW and along the ramp or step. 100 kOhm into the array's 9.2 pF gives
+* a 1 us edge at VDIV.
+vdiv div_source 0 pwl(0 0 {release} 0 {release+50u} {low} 5m {low} {5m+edge} {high})
 rdiv div_source vdiv 100k
-cdiv vdiv 0 10.6p
+
+* DIVIDER AND GATE TAP
+* VTOP is grounded so that the array loads VDIV as the divider does. The series switch is held off with
+* its gate at VMEMS, and the trim pins are low.
+xarray 0 vdiv vg tb0 tb1 tb2 tb3 0 cap_array
+xswitches vmems 0 vdiv vg tb0 tb1 tb2 tb3 vmems clear 0 0 0 0 0 divider_switches
 
 * DEVICE
-xbias ibias itail istage ihyst vdd 0 bias_mirror
-xcomp vdiv vref itail istage ihyst trip vdd 0 comparator
+xbias ibias itail istage ihyst icas out vdd 0 bias_mirror
+xcomp vdiv vg vref itail istage ihyst icas out trip vdd 0 comparator
+xwells vdiv vref 0 input_wells
 
 * TRIP LOAD
 * 20 fF of wire and pin plus an inverter of sg13g2_inv_1 size.

@@ -1,5 +1,6 @@
 * harvest: whole macro on the MEMS resonator and doubler, 20 periods at 56 Hz from a precharge near the set point
 .include ../cells/henmark_trip.spice
+.include ../cells/input_wells.spice
 .include harness.inc
 .include mems.inc
 .param code=8 vstore_start=2.0

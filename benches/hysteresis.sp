@@ -1,4 +1,5 @@
 * hysteresis: rising and falling thresholds of the comparator at its input
+.include ../cells/input_wells.spice
 .options method=gear reltol=1e-5 gmin=1e-15 abstol=1e-15
 .param span=0.15 slope=2
 .csparam vhalf={vdd/2}
@@ -6,22 +7,36 @@
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
+vmems vmems 0 {vmems}
 ibias ibias 0 {ibias}
 cibias ibias 0 1p
 vref vref_source 0 {vref}
 rref vref_source vref 100k
 cref vref 0 1p
 
+* CLEAR
+* One CLK period (30.5 us) from t = 0, with the gates of a logic output behind 10 kOhm.
+.param clear_end=30.5u logic_edge=100n release=40u
+vclear clear_source 0 pwl(0 {vdd} {clear_end} {vdd} {clear_end+logic_edge} 0)
+rclear clear_source clear 10k
+
 * VDIV TRIANGLE
-* slope in mV/ms, from span below VREF to span above it and back
+* Held at 0 V through CLEAR, then slope in mV/ms from span below VREF to span above it and back
 .param tedge={2*span/slope}
-vdiv div_source 0 pwl(0 {vref-span} 1m {vref-span} {1m+tedge} {vref+span} {1m+2*tedge} {vref-span})
+vdiv div_source 0 pwl(0 0 {release} 0 {release+50u} {vref-span} 1m {vref-span} {1m+tedge} {vref+span}
++ {1m+2*tedge} {vref-span})
 rdiv div_source vdiv 100k
-cdiv vdiv 0 10.6p
+
+* DIVIDER AND GATE TAP
+* VTOP is grounded so that the array loads VDIV as the divider does. The series switch is held off with
+* its gate at VMEMS, and the trim pins are low.
+xarray 0 vdiv vg tb0 tb1 tb2 tb3 0 cap_array
+xswitches vmems 0 vdiv vg tb0 tb1 tb2 tb3 vmems clear 0 0 0 0 0 divider_switches
 
 * DEVICE
-xbias ibias itail istage ihyst vdd 0 bias_mirror
-xcomp vdiv vref itail istage ihyst trip vdd 0 comparator
+xbias ibias itail istage ihyst icas out vdd 0 bias_mirror
+xcomp vdiv vg vref itail istage ihyst icas out trip vdd 0 comparator
+xwells vdiv vref 0 input_wells
 
 * TRIP LOAD
 * wire and pin, and an inverter of sg13g2_inv_1 size
@@ -32,6 +47,9 @@ cload load 0 2f
 
 .control
 set num_threads=1
+
+* Some mismatch samples stop with "timestep too small" at a decision with reltol 1e-5, and run at 1e-6.
+option reltol=1e-6
 save v(vdiv) v(trip)
 let tstop = 1m + 2 * 0.3 / 2
 tran 20u $&tstop 0 50u

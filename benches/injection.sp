@@ -1,23 +1,41 @@
-* injection: current from the comparator into VDIV, VDIV swept from 0 to 0.95 V
+* injection: current from the comparator into VDIV, VDIV held in 100 ms steps of 50 mV from 0.25 to 0.95 V
+.include ../cells/input_wells.spice
 .options method=gear reltol=1e-5 gmin=1e-15 abstol=1e-15
+.param level=0.25
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
+vmems vmems 0 {vmems}
 ibias ibias 0 {ibias}
 cibias ibias 0 1p
 vref vref_source 0 {vref}
 rref vref_source vref 100k
 cref vref 0 1p
 
-* VDIV RAMP
-* The source takes whatever the input well gives, so its current is the injection. A DC sweep
-* can land on the comparator's unstable balance point near the threshold, which no real input
-* holds, so VDIV is ramped at 0.1 V/s instead. Input capacitance of 50 fF adds only 5 fA.
-vdiv vdiv 0 pwl(0 0 9.5 0.95)
+* CLEAR
+* One CLK period (30.5 us) from t = 0, with the gates of a logic output behind 10 kOhm.
+.param clear_end=30.5u logic_edge=100n release=40u
+vclear clear_source 0 pwl(0 {vdd} {clear_end} {vdd} {clear_end+logic_edge} 0)
+rclear clear_source clear 10k
+
+* VDIV HOLD
+* At 0 V through CLEAR, then held at one level for a refresh period. Each run of the sweep below is one
+* hold, and every hold starts from CLEAR, as in the macro.
+vdiv div_source 0 pwl(0 0 {release} 0 {release+50u} {level})
+rdiv div_source vdiv 100k
+
+* DIVIDER AND GATE TAP
+* VTOP is grounded so that the array loads VDIV as the divider does. The series switch is held off with
+* its gate at VMEMS, and the trim pins are low.
+xarray 0 vdiv vg tb0 tb1 tb2 tb3 0 cap_array
+xswitches vmems 0 vdiv vg tb0 tb1 tb2 tb3 vmems clear 0 0 0 0 0 divider_switches
 
 * DEVICE
-xbias ibias itail istage ihyst vdd 0 bias_mirror
-xcomp vdiv vref itail istage ihyst trip vdd 0 comparator
+* The meter carries exactly the current of the comparator's VDIV pin.
+vpin vdiv vdiv_pin 0
+xbias ibias itail istage ihyst icas out vdd 0 bias_mirror
+xcomp vdiv_pin vg vref itail istage ihyst icas out trip vdd 0 comparator
+xwells vdiv vref 0 input_wells
 
 * TRIP LOAD
 ctrip trip 0 20f
@@ -26,34 +44,64 @@ xloadp load trip vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u
 
 .control
 set num_threads=1
-save v(vdiv) v(itail) i(vdiv) v(vdd)
-tran 10m 9.5 0 10m
 
-* INJECTION
-* Averaged over each 10 mV of the ramp (100 ms, one refresh period), so the kickback charge of the
-* decision counts as the droop it causes and not as its peak current.
-let worst = 0
-let step = 25
-while step lt 95
-  let t0 = 0.1*step
-  let t1 = t0 + 0.1
-  meas tran window avg i(vdiv) from=$&t0 to=$&t1 > /dev/null
-  if abs(window) gt worst
-    let worst = abs(window)
+* SWEEP
+* The first millisecond of each hold is left out of its average, so the edge's charge on the well
+* capacitance does not count as injection. Results are kept in shell variables, because every run
+* starts a new plot.
+set worst = 0
+set worst_level = 0
+set forward_worst = 0
+set forward_clear = 0
+set forward_hold = 0
+set holds = 0
+foreach level_value 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95
+  alterparam level = $level_value
+  reset
+  save v(vdiv) v(itail) i(vpin)
+  tran 100u 100.04m 0 1m
+  let hold_current = 0
+  let clear_common_source = 0
+  meas tran hold_current avg i(vpin) from=1.04m to=100.04m
+  meas tran clear_common_source max v(itail) from=0 to=30u
+  let forward = v(itail) - v(vdiv)
+  let forward_max = vecmax(forward)
+  let hold_forward = 0
+  meas tran hold_forward max forward from=1.04m to=100.04m
+  let magnitude = abs(hold_current)
+  if forward_max gt $forward_worst
+    set forward_worst = $&forward_max
   end
-  let step = step + 1
+  if hold_forward gt $forward_hold
+    set forward_hold = $&hold_forward
+  end
+  if clear_common_source gt $forward_clear
+    set forward_clear = $&clear_common_source
+  end
+  if magnitude gt $worst
+    set worst = $&magnitude
+    set worst_level = $level_value
+  end
+  if magnitude gt 0
+    let count = $holds + 1
+    set holds = $&count
+  end
 end
-meas tran zero avg i(vdiv) from=0 to=0.1 > /dev/null
 
 * FIGURES
-let forward = v(itail) - v(vdiv)
-let injection_pa = 1e12 * worst
-let injection_zero_pa = 1e12 * zero
-let forward_bias_mv = 1e3 * vecmax(forward)
-let tail_headroom_mv = 1e3 * vecmin(v(vdd) - v(itail))
+if $holds lt 15
+  echo "injection: a hold gave no average"
+  quit 1
+end
+let injection_pa = 1e12 * $worst
+let injection_level_mv = 1e3 * $worst_level
+let forward_bias_mv = 1e3 * $forward_worst
+let forward_bias_clear_mv = 1e3 * $forward_clear
+let forward_bias_hold_mv = 1e3 * $forward_hold
 echo "injection_pa = $&injection_pa"
-echo "injection_zero_pa = $&injection_zero_pa"
+echo "injection_level_mv = $&injection_level_mv"
 echo "forward_bias_mv = $&forward_bias_mv"
-echo "tail_headroom_mv = $&tail_headroom_mv"
+echo "forward_bias_clear_mv = $&forward_bias_clear_mv"
+echo "forward_bias_hold_mv = $&forward_bias_hold_mv"
 .endc
 .end

@@ -32,10 +32,12 @@ vsense shift_mems 0 pwl(0 {vmems_start} {mems_ramp} {vmems})
 * BIAS
 ibias ibias 0 {ibias}
 cibias ibias 0 1p
-xbias ibias itail istage ihyst vdd 0 bias_mirror
+xbias ibias itail istage ihyst icas iout vdd 0 bias_mirror
 citail itail 0 20f
 cistage istage 0 20f
 cihyst ihyst 0 20f
+cicas icas 0 20f
+ciout iout 0 20f
 
 * INPUT
 * A driver of the comparator's output size, its input a PWL with 1 us edges. In the

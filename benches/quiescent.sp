@@ -1,5 +1,6 @@
 * quiescent: power from the 1.2 V rail and the MEMS node at 3.0 V over one refresh period
 .include ../cells/henmark_trip.spice
+.include ../cells/input_wells.spice
 .include harness.inc
 .param code=8
 * gmin and abstol at 1e-15 so that no junction on VDIV or the rails carries a simulator current

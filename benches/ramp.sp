@@ -1,5 +1,6 @@
 * ramp: harvest cycles of the whole macro as VMEMS is charged through the set point
 .include ../cells/henmark_trip.spice
+.include ../cells/input_wells.spice
 .include harness.inc
 .param code=8 vstore_start=2.0
 .options method=gear reltol=1e-5 gmin=1e-15 abstol=1e-15

@@ -1,5 +1,6 @@
 * startup: the harvest gate settles to the state VMEMS calls for after the 1.2 V rail comes up
 .include ../cells/henmark_trip.spice
+.include ../cells/input_wells.spice
 .include harness.inc
 .param code=8 vstore_start=2.0 vmems_start=2.8
 .options method=gear reltol=1e-5 gmin=1e-15 abstol=1e-15

@@ -1,35 +1,63 @@
-.subckt comparator VDIV VG VREF ITAIL ISTAGE IHYST TRIP VDD VSS
+.subckt comparator VDIV VG VREF ITAIL ISTAGE IHYST ICAS OUT TRIP VDD VSS
 
 * INPUT PAIR
-* Bulk-driven, gates at VSS, so the common source sits one VSG above ground and follows the lower well.
-* The kit's lv PMOS leaks about 2.2 pA per um of W from its well to its drain and source at fast_hot, whatever
-* the area, so each side is one narrow device. W/L of 0.03 puts VSG near 0.2 V at fast_hot with VDIV grounded,
+* Bulk-driven, gates on the tap VG, so the common source sits one VSG above VG. With VDIV and VG grounded
+* the pair is biased as with grounded gates. The kit's lv PMOS leaks about 2.2 pA per um of W from its
+* well to its drain and source at fast_hot, whatever the area, so each side is one narrow device.
 * 3 um2 keeps the pair's share of offset near 13 mV sigma at VDIV.
 xa MIRROR VG ITAIL VDIV sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.26u pd=1.26u   $ 0.68 pA into VDIV at fast_hot
 xb OUT VG ITAIL VREF sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.26u pd=1.26u   $ own n-well at VREF
 
 * HYSTERESIS CURRENT
 * IHYST (about 60 pA from the bias mirror) joins the diode side before the decision and the output side after
-* it, so both thresholds move apart by IHYST over gmb. The hysteresis depends on this one current, not on a
-* load ratio near one.
-* Thin-oxide switches leak about 1 nA when off and would short OUT to MIRROR, so both are hv devices.
-xtolow MIRROR DECIDEB IHYST VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* it, so both thresholds move apart by IHYST over gmb.
+* One PMOS and one NMOS share DECIDE, so IHYST's node sits above MIRROR and OUT and never links them.
+* Two NMOS switches on DECIDE and DECIDEB were both half on at a slow edge, and OUT then fed MIRROR
+* through them, a negative feedback that parked the decision. Thin-oxide switches stopped the transient
+* at the decision, so both are hv devices.
+xtolow MIRROR DECIDE IHYST VDD sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xtohigh OUT DECIDE IHYST VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * MIRROR LOAD
-* W/L of 1/300 keeps the off leakage of thin oxide near 60 pA at fast_hot, far below 1 nA.
+* The diode side keeps W/L of 1/300. A denser diode would lift the common source with VDIV grounded and
+* forward-bias the VDIV well, and thin oxide leaks about 60 pA at fast_hot even at this size.
 xlm MIRROR MIRROR VSS VSS sg13_lv_nmos w=0.5u l=150u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlo OUT MIRROR VSS VSS sg13_lv_nmos w=0.5u l=150u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlo CASC MIRROR VSS VSS sg13_lv_nmos w=0.5u l=150u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* CASCODE
+* Holds the output device at the diode's own VDS, so the mirror stays matched where the load is barely
+* saturated (fast_hot, VDS near 0.09 V).
+xcasc OUT ICAS CASC VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* CASCODE BIAS
+* ICAS (0.25 nA) runs through four cascode units and four load units in series, a quarter of the load's
+* current at a quarter of its W/L, so the replica's bottom node equals MIRROR at every corner.
+xrc1 ICAS ICAS RC1 VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrc2 RC1 ICAS RC2 VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrc3 RC2 ICAS RC3 VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrc4 RC3 ICAS RLOAD VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrl1 RLOAD RLOAD RL1 VSS sg13_lv_nmos w=0.5u l=150u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrl2 RL1 RLOAD RL2 VSS sg13_lv_nmos w=0.5u l=150u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrl3 RL2 RLOAD RL3 VSS sg13_lv_nmos w=0.5u l=150u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrl4 RL3 RLOAD VSS VSS sg13_lv_nmos w=0.5u l=150u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* OUTPUT DIODE
+* IOUT (0.25 nA) keeps this diode conducting across a decision, so OUT moves by tens of mV and the
+* first stage hands its difference current on instead of slewing OUT. Thick oxide puts OUT
+* between the cascode's and the pair's saturation limits.
+xdout OUT OUT VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * SECOND STAGE
-* A copy of the load unit at the load's own current (1 nA from the mirror) pulls ISTAGE down exactly when
-* OUT reaches MIRROR, so the decision sits at the pair's balance even where the load is barely saturated
-* (fast_hot). A stage of higher current density trips in the load's triode tail and added 40 mV there.
-xs1 ISTAGE OUT VSS VSS sg13_lv_nmos w=0.5u l=150u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Two copies of the output diode against 0.5 nA, so the stage trips when the diode carries IOUT, at the
+* pair's balance.
+xs1 ISTAGE OUT VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2 ISTAGE OUT VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * OUTPUT
-xinvp DECIDE ISTAGE VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u   $ long L limits crowbar on slow edges
-xinvn DECIDE ISTAGE VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
+* A first inverter of L = 2 um parked DECIDE at mid-rail on a slow ISTAGE, with 57 nW of crossover in the
+* quiescent bench, so both inverters are short.
+xinvp DECIDE ISTAGE VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xinvn DECIDE ISTAGE VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xdecp DECIDEB DECIDE VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xdecn DECIDEB DECIDE VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xdrvp TRIP DECIDEB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ drives the pin and the level shifter

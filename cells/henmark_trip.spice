@@ -11,15 +11,16 @@ xswitches VMEMS VTOP VDIV VG TB0 TB1 TB2 TB3 SGATE CLEAR TRIM0 TRIM1 TRIM2 TRIM3
 xarray VTOP VDIV VG TB0 TB1 TB2 TB3 VSS cap_array
 
 * SENSING CORE
-xbias IBIAS ITAIL ISTAGE IHYST VDD VSS bias_mirror
-xcomp VDIV VG VREF ITAIL ISTAGE IHYST TRIP VDD VSS comparator
+xbias IBIAS ITAIL ISTAGE IHYST ICAS OUT VDD VSS bias_mirror
+xcomp VDIV VG VREF ITAIL ISTAGE IHYST ICAS OUT TRIP VDD VSS comparator
+xwells VDIV VREF VSS input_wells
 
 * SEQUENCER
 xseq CLK REFRESH RST_N SAMPLE CLEAR VDD VSS refresh_seq
 
 * WIRE LOADS
-* Estimates for a compact floorplan, the gates running about 100 um. The drawn array carries its own wiring
-* and plate parasitics in its extraction.
+* Estimates for a compact floorplan, the gates running about 100 um. The drawn sensing core carries its own
+* wiring and plate parasitics in its extraction.
 xw_hgate HGATE VSS cparasitic c=10f
 xw_sgate SGATE VSS cparasitic c=10f
 xw_trip TRIP VSS cparasitic c=15f

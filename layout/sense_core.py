@@ -5,6 +5,9 @@ import sys
 
 import gdstk
 
+import comparator_cell
+from shapes import box, layer_boxes, port, read_unit, snap, via
+
 # ARRAY COUNTS
 CTOP = 32
 CBOT = 77
@@ -14,7 +17,6 @@ CY = 3
 ROWS = 8                           # active rows, even; CTOP takes whole columns
 
 # UNIT AND PITCH (um)
-UNIT_GDS = "build/pcell/cmim_unit.gds"
 UNIT_CELL = "cmim_unit"
 UNIT = 7.45                        # MIM side of the kit's cmim PCell
 PLATE = 0.6                        # Metal5 bottom plate beyond the MIM (MIM.c)
@@ -24,20 +26,6 @@ TRACK = 0.3                        # Metal4 track width in the channel
 TRACKS = {"VG": 0.6, "TB3": 1.6, "TB2": 2.4, "TB1": 3.4, "TB0": 4.6}   # centres above the lower plates
 VDIV_LINE = (1.1, 2.9)             # VDIV on TopMetal1 in the channel, above the lower plates
 BRIDGE = 3.0                       # width of a plate-to-plate strap
-
-# LAYERS
-LAYERS = {
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-PIN_DATATYPE = 2
-TEXT_DATATYPE = 25
-
-# VIAS: size, space, enclosure below, enclosure above
-VIAS = {
-    "Via4": (0.19, 0.22, 0.1, 0.1, "Metal4", "Metal5"),
-    "TopVia1": (0.42, 0.42, 0.1, 0.42, "Metal5", "TopMetal1"),
-}
 
 # PLATE NETS: group -> (top plate, bottom plate)
 NETS = {
@@ -50,49 +38,6 @@ NETS = {
 }
 SYMBOLS = {"CTOP": "T", "CBOT": "B", "TB0": "0", "TB1": "1", "TB2": "2", "TB3": "3",
            "CX": "X", "CY": "Y", "DUMMY": "d"}
-
-
-# SHARED PIECES
-def read_unit(path, name):
-    library = gdstk.read_gds(path)
-    for cell in library.cells:
-        if cell.name == name:
-            return cell
-    raise SystemExit(f"{path} holds no cell {name}")
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    number, datatype = LAYERS[layer]
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                             layer=number, datatype=datatype))
-
-
-def via(cell, kind, x, y, columns=1, rows=1):
-    """Via array centred on (x, y) with its landing on both metals."""
-    size, space, below, above, lower, upper = VIAS[kind]
-    width = columns * size + (columns - 1) * space
-    height = rows * size + (rows - 1) * space
-    left, bottom = x - width / 2, y - height / 2
-    for column in range(columns):
-        for row in range(rows):
-            x0 = left + column * (size + space)
-            y0 = bottom + row * (size + space)
-            box(cell, kind, x0, y0, x0 + size, y0 + size)
-    box(cell, lower, left - below, bottom - below, left + width + below, bottom + height + below)
-    box(cell, upper, left - above, bottom - above, left + width + above, bottom + height + above)
-
-
-def port(cell, name, layer, x0, y0, x1, y1):
-    number, _ = LAYERS[layer]
-    box(cell, layer, x0, y0, x1, y1)
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=PIN_DATATYPE))
-    centre = ((x0 + x1) / 2, (y0 + y1) / 2)
-    cell.add(gdstk.Label(name, centre, layer=number, texttype=PIN_DATATYPE))
-    cell.add(gdstk.Label(name, centre, layer=number, texttype=TEXT_DATATYPE))
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 # CAP ARRAY PLACEMENT
@@ -476,32 +421,299 @@ def check_vss(plan, rows, columns):
             raise SystemExit(f"VSS cluster {group} does not reach the dummy ring")
 
 
+# BIAS MIRROR BRANCHES: drain net, units, map symbol
+BRANCHES = (
+    ("IBIAS", 2, "R"),                 # reference diode, always first
+    ("ITAIL", 8, "T"),
+    ("ISTAGE", 2, "S"),
+    ("ICAS", 1, "C"),
+    ("IOUT", 1, "O"),
+)
+HYSTERESIS = "IHYST"                   # 2u/44u source beyond the left dummy
+
+# MIRROR UNITS AND SPACING (um)
+PMOS_UNIT = "pmos_unit"
+PMOS_HYSTERESIS = "pmos_hysteresis"
+UNIT_GAP = 0.8                         # active to active along the row
+HYSTERESIS_GAP = 1.2                   # hysteresis active to the left dummy
+RING_CLEARANCE = 1.5                   # row actives to the inside of the tap ring
+TAP = 1.0                              # ntap1 and ptap1 width (NBL.a)
+WELL_MARGIN = 0.24                     # NWell and nBuLay beyond the ntap1 (NW.e)
+TIE_SPACE = 0.8                        # NWell and nBuLay to the substrate tie (NBL.f asks 0.5)
+TRACK_PITCH = 1.0                      # Metal3 branch tracks above the row
+TRACK_WIDTH = 0.4
+STRAP = 0.4                            # Metal2 gate strap
+RISER = 0.3                            # Metal2 drain risers
+PAD = 0.32                             # Metal1 over a contact that carries a Via1
+GATE_PAD = 0.56                        # poly beyond the active for a gate contact at the side
+SIDE_CONTACT = 0.38                    # centre of that contact from the active (Cnt.e with margin)
+CONTACT = 0.16
+CONTACT_PITCH = 0.34
+
+
+# MIRROR PIECES
+def extent(cell, layer):
+    boxes = layer_boxes(cell, layer)
+    if not boxes:
+        raise SystemExit(f"{cell.name} has nothing on {layer}")
+    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
+            max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
+
+
+class Upright:
+    """A kit transistor turned a quarter turn, source contacts at the bottom and drain contacts at the top."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        left, bottom, right, top = extent(cell, "Activ")
+        poly = extent(cell, "GatPoly")
+        self.width = top - bottom
+        self.height = right - left
+        self.origin = (top, -left)
+        self.gate = (poly[0] - left, poly[2] - left)
+        metal = layer_boxes(cell, "Metal1")
+        middle = (left + right) / 2
+        source = [b for b in metal if b[1][0] < middle]
+        drain = [b for b in metal if b[0][0] > middle]
+        self.source = (min(b[0][0] for b in source) - left, max(b[1][0] for b in source) - left)
+        self.drain = (min(b[0][0] for b in drain) - left, max(b[1][0] for b in drain) - left)
+
+    def place(self, cell, x, y=0.0):
+        cell.add(gdstk.Reference(self.cell, (x + self.origin[0], y + self.origin[1]), rotation=math.pi / 2))
+
+
+def contacts(cell, x0, y0, x1, y1, inset=0.25):
+    """Contact array filling a box with the given inset, centred both ways."""
+    columns = max(1, int((x1 - x0 - 2 * inset + CONTACT_PITCH - CONTACT) / CONTACT_PITCH + 1e-9))
+    rows = max(1, int((y1 - y0 - 2 * inset + CONTACT_PITCH - CONTACT) / CONTACT_PITCH + 1e-9))
+    left = snap((x0 + x1) / 2 - (columns * CONTACT_PITCH - CONTACT_PITCH + CONTACT) / 2)
+    bottom = snap((y0 + y1) / 2 - (rows * CONTACT_PITCH - CONTACT_PITCH + CONTACT) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * CONTACT_PITCH
+            y = bottom + row * CONTACT_PITCH
+            box(cell, "Cont", x, y, x + CONTACT, y + CONTACT)
+
+
+def tap(cell, x0, y0, x1, y1, kind):
+    """Well or substrate tie drawn as the kit's ntap1 and ptap1 draw theirs."""
+    box(cell, "Activ", x0, y0, x1, y1)
+    box(cell, "Metal1", x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08)
+    contacts(cell, x0, y0, x1, y1)
+    if kind == "ntap":
+        box(cell, "nBuLay", x0 - WELL_MARGIN, y0 - WELL_MARGIN, x1 + WELL_MARGIN, y1 + WELL_MARGIN)
+    else:
+        box(cell, "pSD", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+        box(cell, "Substrate", x0, y0, x1, y1)
+
+
+def gate_contact(cell, x, y, via_up=True):
+    box(cell, "Cont", x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+    box(cell, "Metal1", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    if via_up:
+        via(cell, "Via1", x, y)
+
+
+# BIAS MIRROR PLACEMENT
+def place_bias_mirror(branches=BRANCHES):
+    """Drain net of every unit along the row. Each branch is split into pairs mirrored about the row centre, and
+    the pairs of a branch are spread evenly from the centre outwards. Units left over from odd counts pair up with
+    each other, and the first of them takes the centre of an odd row."""
+    total = sum(count for _, count, _ in branches)
+    half = total // 2
+    odd = [net for net, count, _ in branches if count % 2]
+    row = [None] * total
+    if total % 2:
+        row[half] = odd.pop(0)
+    slots = [None] * half
+    for net, count, _ in sorted(branches, key=lambda branch: -(branch[1] // 2)):
+        pairs = count // 2
+        for index in range(pairs):
+            ideal = (index + 0.5) * half / pairs - 0.5
+            free = [slot for slot in range(half) if slots[slot] is None]
+            slot = min(free, key=lambda slot: (abs(slot - ideal), slot))
+            slots[slot] = (net, net)
+    for left, right in zip(odd[0::2], odd[1::2]):
+        slots[slots.index(None)] = (left, right)
+    for slot, (left, right) in enumerate(slots):
+        position = half - 1 - slot
+        row[position], row[total - 1 - position] = left, right
+    return row
+
+
+def row_centroids(row, branches=BRANCHES):
+    centre = (len(row) - 1) / 2
+    result = {}
+    for net, count, _ in branches:
+        positions = [index for index, value in enumerate(row) if value == net]
+        if len(positions) != count:
+            raise SystemExit(f"{net} placed {len(positions)} times, wanted {count}")
+        result[net] = (count, sum(positions) / count - centre)
+    return result
+
+
+def row_map(row, branches=BRANCHES):
+    symbols = {net: symbol for net, _, symbol in branches}
+    return "H d " + " ".join(symbols[net] for net in row) + " d"
+
+
+# BIAS MIRROR DRAWING
+def draw_bias_mirror(unit, hysteresis, row, branches=BRANCHES, name="bias_mirror"):
+    cell = gdstk.Cell(name)
+    pitch = unit.width + UNIT_GAP
+    columns = ["DUMMY"] + row + ["DUMMY"]
+    first = hysteresis.width + HYSTERESIS_GAP
+    xs = [snap(first + index * pitch) for index in range(len(columns))]
+    row_right = xs[-1] + unit.width
+    gate_y = snap(sum(unit.gate) / 2)
+
+    # UNITS
+    hysteresis.place(cell, 0.0)
+    for x in xs:
+        unit.place(cell, x)
+    box(cell, "pSD", -GATE_PAD - 0.14, -0.3, row_right + GATE_PAD + 0.14, unit.height + 0.18)
+
+    # TAP RING, WELL AND SUBSTRATE TIE
+    inner = (-RING_CLEARANCE, -RING_CLEARANCE, row_right + RING_CLEARANCE, hysteresis.height + RING_CLEARANCE)
+    outer = (inner[0] - TAP, inner[1] - TAP, inner[2] + TAP, inner[3] + TAP)
+    tap(cell, outer[0], outer[1], outer[2], inner[1], "ntap")
+    tap(cell, outer[0], inner[3], outer[2], outer[3], "ntap")
+    tap(cell, outer[0], inner[1], inner[0], inner[3], "ntap")
+    tap(cell, inner[2], inner[1], outer[2], inner[3], "ntap")
+    for x0, x1 in ((outer[0], inner[0]), (inner[2], outer[2])):
+        box(cell, "Metal1", x0 + 0.08, outer[1] + 0.08, x1 - 0.08, outer[3] - 0.08)
+    well = (outer[0] - WELL_MARGIN, outer[1] - WELL_MARGIN, outer[2] + WELL_MARGIN, outer[3] + WELL_MARGIN)
+    box(cell, "NWell", *well)
+    tie_top = well[1] - TIE_SPACE
+    tap(cell, well[0], tie_top - TAP, well[2], tie_top, "ptap")
+    edge = well[2]
+
+    # SOURCES
+    box(cell, "Metal1", 0.0, inner[1] - 0.5, row_right + SIDE_CONTACT + 0.16, unit.source[1])
+
+    # DUMMIES
+    # Gate, drain and source of each dummy go to VDD through a Metal1 strap on its outer side.
+    for x, side in ((xs[0], -1), (row_right, 1)):
+        strap = (x + side * (SIDE_CONTACT - 0.16), x + side * (SIDE_CONTACT + 0.16))
+        box(cell, "GatPoly", x, gate_y - 0.3, x + side * GATE_PAD, gate_y + 0.3)
+        gate_contact(cell, x + side * SIDE_CONTACT, gate_y, via_up=False)
+        box(cell, "Metal1", strap[0], 0.0, strap[1], unit.drain[1])
+        box(cell, "Metal1", x, unit.drain[0], strap[0], unit.drain[1])
+
+    # GATES
+    for index in range(1, len(columns) - 2):
+        left, right = xs[index] + unit.width, xs[index + 1]
+        box(cell, "GatPoly", left, unit.gate[0], right, unit.gate[1])
+        gate_contact(cell, (left + right) / 2, gate_y)
+    box(cell, "GatPoly", -GATE_PAD, gate_y - 0.3, 0.0, gate_y + 0.3)
+    gate_contact(cell, -SIDE_CONTACT, gate_y)
+    join_x = snap(row_right + 1.0)
+    box(cell, "Metal2", -SIDE_CONTACT - 0.2, gate_y - STRAP / 2, join_x + RISER / 2, gate_y + STRAP / 2)
+
+    # DRAINS
+    # Every unit drops its drain onto its branch's Metal3 track in the same way, so the metal over the units is
+    # alike for every branch. The reference diode is closed at the right end, between its track and the gate strap.
+    via_y = snap(unit.drain[1] + 0.15)
+    nets = [net for net, _, _ in branches]
+    tracks = {net: snap(via_y + 0.9 + index * TRACK_PITCH) for index, net in enumerate(nets)}
+    reach = {net: edge for net in nets}
+    for x, net in zip(xs[1:-1], row):
+        centre = snap(x + unit.width / 2)
+        box(cell, "Metal1", centre - 0.145, unit.drain[0], centre + 0.145, via_y)
+        via(cell, "Via1", centre, via_y)
+        box(cell, "Metal2", centre - RISER / 2, via_y, centre + RISER / 2, tracks[net])
+        via(cell, "Via2", centre, tracks[net])
+        reach[net] = min(reach[net], centre - 0.3)
+    reference = tracks[nets[0]]
+    box(cell, "Metal2", join_x - RISER / 2, gate_y, join_x + RISER / 2, reference)
+    via(cell, "Via2", join_x, reference)
+    for net, y in tracks.items():
+        box(cell, "Metal3", reach[net], y - TRACK_WIDTH / 2, edge, y + TRACK_WIDTH / 2)
+        port(cell, net, "Metal3", edge - 1.0, y - TRACK_WIDTH / 2, edge, y + TRACK_WIDTH / 2)
+
+    # HYSTERESIS DRAIN
+    centre = hysteresis.width / 2
+    top_via = snap(hysteresis.drain[1] + 0.15)
+    box(cell, "Metal1", centre - 0.145, hysteresis.drain[0], centre + 0.145, top_via)
+    via(cell, "Via1", centre, top_via)
+    box(cell, "Metal2", centre - RISER / 2, top_via, centre + RISER / 2, well[3])
+    port(cell, HYSTERESIS, "Metal2", centre - RISER / 2, well[3] - 1.0, centre + RISER / 2, well[3])
+
+    # SUPPLY PORTS
+    port(cell, "VDD", "Metal1", outer[2] - 2.08, outer[1] + 0.08, outer[2] - 0.08, inner[1] - 0.08)
+    port(cell, "VSS", "Metal1", well[2] - 2.08, tie_top - TAP + 0.08, well[2] - 0.08, tie_top - 0.08)
+    return cell
+
+
+# PCELLS: file name -> kit PCell and parameters, drawn one KLayout run each
+PCELLS = {
+    "cap_array": {UNIT_CELL: ("cmim", f"w={UNIT}u l={UNIT}u")},
+    "bias_mirror": {PMOS_UNIT: ("pmos", "w=2u l=10u ng=1"), PMOS_HYSTERESIS: ("pmos", "w=2u l=44u ng=1")},
+    "comparator": comparator_cell.pcell_list(),
+}
+
+
 # MAIN
+def build_cap_array(pcells, cbot):
+    unit = read_unit(os.path.join(pcells, f"{UNIT_CELL}.gds"), UNIT_CELL)
+    plan, rows, columns = place_cap_array(cbot=cbot)
+    check_vdiv(plan, rows, columns)
+    check_vss(plan, rows, columns)
+    array = draw_cap_array(unit, plan, rows, columns)
+    (x0, y0), (x1, y1) = array.bounding_box()
+    print(f"cap_array: {rows} x {columns} units in a ring of dummies, pitch {UNIT + GAP:.2f} um, "
+          f"{x1 - x0:.1f} x {y1 - y0:.1f} um")
+    print(text_map(plan, rows, columns))
+    for group, (count, row, column) in centroids(plan, rows, columns).items():
+        print(f"{group:>5} {count:>3} units, centroid off centre by {row:+.2f} rows {column:+.2f} columns")
+    return array, [unit]
+
+
+def build_bias_mirror(pcells):
+    unit = read_unit(os.path.join(pcells, f"{PMOS_UNIT}.gds"), PMOS_UNIT)
+    hysteresis = read_unit(os.path.join(pcells, f"{PMOS_HYSTERESIS}.gds"), PMOS_HYSTERESIS)
+    row = place_bias_mirror()
+    spread = row_centroids(row)
+    mirror = draw_bias_mirror(Upright(unit), Upright(hysteresis), row)
+    (x0, y0), (x1, y1) = mirror.bounding_box()
+    print(f"bias_mirror: {len(row)} units and 2 dummies in one row, pitch {Upright(unit).width + UNIT_GAP:.2f} um, "
+          f"{x1 - x0:.1f} x {y1 - y0:.1f} um")
+    print(row_map(row))
+    for net, (count, offset) in spread.items():
+        print(f"{net:>6} {count:>2} units, centroid off centre by {offset:+.2f} units")
+    return mirror, [unit, hysteresis]
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--unit", default=UNIT_GDS)
+    parser.add_argument("cells", nargs="*", default=list(PCELLS))
+    parser.add_argument("--list", action="store_true", help="print the PCells of the cells, one a line, and stop")
+    parser.add_argument("--pcells", default="build/pcell")
     parser.add_argument("--output", default="build/gds")
     parser.add_argument("--cbot", type=int, default=CBOT)
     arguments = parser.parse_args()
 
-    unit = read_unit(arguments.unit, UNIT_CELL)
-    plan, rows, columns = place_cap_array(cbot=arguments.cbot)
-    check_vdiv(plan, rows, columns)
-    check_vss(plan, rows, columns)
-    array = draw_cap_array(unit, plan, rows, columns)
+    builders = {"cap_array": lambda: build_cap_array(arguments.pcells, arguments.cbot),
+                "bias_mirror": lambda: build_bias_mirror(arguments.pcells),
+                "comparator": lambda: comparator_cell.build_comparator(arguments.pcells)}
+    unknown = [name for name in arguments.cells if name not in builders]
+    if unknown:
+        raise SystemExit(f"no cell {', '.join(unknown)}; known: {', '.join(builders)}")
 
-    library = gdstk.Library("sense_core", unit=1e-6, precision=1e-9)
-    library.add(array, unit)
+    if arguments.list:
+        for name in arguments.cells:
+            for pcell, (kind, parameters) in PCELLS[name].items():
+                print(pcell, kind, parameters)
+        return 0
+
     os.makedirs(arguments.output, exist_ok=True)
-    path = os.path.join(arguments.output, "cap_array.gds")
-    library.write_gds(path)
-
-    (x0, y0), (x1, y1) = array.bounding_box()
-    print(f"cap_array: {rows} x {columns} units in a ring of dummies, pitch {UNIT + GAP:.2f} um, "
-          f"{x1 - x0:.1f} x {y1 - y0:.1f} um, written to {path}")
-    print(text_map(plan, rows, columns))
-    for group, (count, row, column) in centroids(plan, rows, columns).items():
-        print(f"{group:>5} {count:>3} units, centroid off centre by {row:+.2f} rows {column:+.2f} columns")
+    for name in arguments.cells:
+        top, units = builders[name]()
+        library = gdstk.Library("sense_core", unit=1e-6, precision=1e-9)
+        library.add(top, *units)
+        path = os.path.join(arguments.output, f"{name}.gds")
+        library.write_gds(path)
+        print(f"written to {path}")
     return 0
 
 

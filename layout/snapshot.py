@@ -4,7 +4,7 @@ import pya
 
 gds = os.environ.get("SNAPSHOT_GDS", "build/gds/cap_array.gds")
 png = os.environ.get("SNAPSHOT_PNG", "doc/cap_array.png")
-width, height = 900, 540
+width, height = (int(value) for value in os.environ.get("SNAPSHOT_SIZE", "900x540").split("x"))
 
 view = pya.LayoutView()
 view.load_layout(gds, True)

@@ -73,6 +73,7 @@ class Bench:
 .include {header}
 .include {self.netlist}
 .include {ROOT}/cells/henmark_trip.spice
+.include {ROOT}/cells/input_wells.spice
 .include {ROOT}/benches/harness.inc
 .param code={code} vstore_start=2.0
 .param v_refresh={v_refresh} t_hold={t_hold} v_start={RAMP_START} v_peak={v_peak} v_end={v_end} slope={SLOPE}
