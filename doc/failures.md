@@ -40,7 +40,9 @@ Three of 20 mismatch samples stopped with "timestep too small" at the TRIP edge 
 
 ## Divider drift in long holds is a simulator error
 
-In the trip bench at slow_cold, VDIV rose by 24 to 44 mV during the 100 ms hold, so in the refresh_2v85 case TRIP went high before the ramp began. The divider itself leaks 3 fA there (bench divider, from series meters). The drift changes sign and size with the maximum time step (+8.7 mV at 50 us, +1.4 mV at 10 us, -3.1 mV at 2 us, over 27 ms), and tolerances (reltol 1e-6, vntol 1e-9, abstol 1e-18) leave it unchanged. Its cause is the 55 mOhm series resistor inside each of the 142 cap_cmim units on VDIV. Each one adds a node with 18 S to VDIV, and the solution for the floating VDIV loses its last digits. With the same array built of ideal 84.4 fF capacitors, or of the kit's cmim_core capacitor without the resistor, the hold drifts by -0.01 mV, and with the resistor raised to 55 Ohm (a 4.6 ps time constant) by -0.17 mV. The error grows with the VDIV level, as a cancellation in the VDIV row of the matrix would. The kit's device stays in every bench, so the trip_corners figure at slow_cold carries this error and stays pending.
+In the trip bench at slow_cold, VDIV rose by 24 to 44 mV during the 100 ms hold, so in the refresh_2v85 case TRIP went high before the ramp began. The divider itself leaks 3 fA there (bench divider, from series meters). The drift changes sign and size with the maximum time step (+8.7 mV at 50 us, +1.4 mV at 10 us, -3.1 mV at 2 us, over 27 ms), and tolerances (reltol 1e-6, vntol 1e-9, abstol 1e-18) leave it unchanged. Its cause is the 55 mOhm series resistor inside each of the 142 cap_cmim units on VDIV. Each one adds a node with 18 S to VDIV, and the solution for the floating VDIV loses its last digits. With the same array built of ideal 84.4 fF capacitors, or of the kit's cmim_core capacitor without the resistor, the hold drifts by -0.01 mV, and with the resistor raised to 55 Ohm (a 4.6 ps time constant) by -0.17 mV. The error grows with the VDIV level, as a cancellation in the VDIV row of the matrix would. The first cut kept the kit's device in every bench, so its trip_corners figure at slow_cold carried this error.
+
+Fix: each plate pair of the array is one cap_cmim in the schematic, whose w and l give exactly the summed area and perimeter of its units, and the drawn array is simulated from a merged extraction (tools/merge_units.py) in which parallel units between the same two nets are one device, with every parasitic capacitor kept. LVS merges parallel units by area and perimeter in the same way. Bench divider now runs its 100 ms hold at a maximum step of 200 us and of 40 us (row hold_step). On the schematic array at slow_cold the two drifts differ by 0.08 mV. On the unmerged extraction of the drawn array a one-off run at slow_cold gave +6.99 mV and -1.15 mV at the two steps, and on the merged extraction 0.04 mV apart. The trip bench at slow_cold then gave +9.7 mV in place of -150.1 mV (CBOT 77, comparator before its output-stage change).
 
 ## Delay five times over its limit
 
@@ -57,6 +59,33 @@ The delay bench gives 928, 1125 and 315 us at typical, slow_cold and fast_hot ag
 
 Every size that meets 200 us moves the fast_hot trip point by 50 to 120 mV at VMEMS, against a trip_corners budget of 120 mV, and cuts the load area by eight or more, which raises the load's share of offset by about three. The first cut keeps the long load, and the delay row stays open.
 
+
+Fix (revision A1 of the architecture): the pair's gates sit on a capacitive tap of VDIV (VG about VDIV/4, reset with VDIV), which lifts the common source by about 0.16 V at the trip point and makes room for a cascode on the load's output side, biased from a replica of four cascode units over four load units at 0.25 nA. OUT is loaded by a thick-oxide diode that always carries 0.25 nA plus the pair's difference current, and the second stage is two copies of that diode against 0.5 nA, so OUT moves by about 30 mV across a decision instead of being slewed. The load's diode side keeps its 0.5u/150u size, so the forward-bias bound with VDIV grounded is unchanged. Delay on the schematic became 117, 105 and 103 us at typical, slow_cold and fast_hot (delay bench, before the output-stage change).
+
 ## Harvest operating point fails at one corner or another
 
 With VMEMS, P1, P2 and the transducer charge all given as initial conditions, the operating point of the harvest bench failed (gmin and source stepping both gave up) and ngspice fell back to a point with VMEMS near 0 V, so the run had no cycles. Each change moved the failure to another corner. Three causes were found. The transducer's charge node had no DC path, and an initial charge that differed from C(x) times the set voltage by 0.1 mV over-constrained the loop. The proof mass started exactly at the stop, where the stop force has a kink. P1 and P2 are tied only by blocking diodes. The bench now precharges VMEMS, P1, P2 and VSTORE from sources through switches that open at 10 us, the charge node has a 1e15 Ohm path and takes its charge from the operating point, and the mass starts 1 um short of the stop. A power-up with VDD ramped from 0 V was also tried and failed at slow_cold. The operating point now converges at all three corners without stepping, with 36, 34 and 37 cycles.
+
+## Both hysteresis switches half on parked the decision
+
+With IHYST steered by two hv NMOS switches on DECIDE and DECIDEB, the fast_hot comparator never tripped up to VDIV = 0.95 V (hysteresis bench, schematic). ISTAGE stopped at 0.46 V and DECIDE at 0.39 V, so both switches conducted and OUT (0.21 V) fed MIRROR (0.10 V) through them, a negative feedback that held the decision. One hv PMOS and one hv NMOS now share DECIDE, with IHYST's node above both OUT and MIRROR, so at most one of them conducts. Thin-oxide switches in the same places stopped the transient with "timestep too small" at node ibias, so both are hv devices.
+
+## First inverter of L = 2 um parked DECIDE
+
+With the first cut's 0.15u/2u inverter on ISTAGE, the quiescent bench at code 9 gave 57 nW, because DECIDE parked at mid-rail and the level shifter fought it. A thick-oxide first inverter made DECIDE and TRIP slow and stopped the quiescent bench at the refresh, and a stacked pair of lv NMOS parked again (12.6 nW at code 9). The inverters are short (0.15u/0.5u).
+
+## Mismatch samples stop at a decision at reltol 1e-5
+
+Six to eight of 20 hysteresis samples, and the nominal slow_cold delay triangle, stopped with "timestep too small" at node ibias at a decision, with no oscillation before it. At reltol 1e-6 every sample and corner ran, at about four times the CPU time, so the hysteresis and delay decks set reltol 1e-6 in their control blocks.
+
+## Trim ramps fail their operating point on the floating tap
+
+Two of 20 trim_mc samples stopped before the first time point ("Transient op failed", trouble at node xdut.vg): gmin and source stepping both gave up on the whole macro with the gate tap floating between CX and CY. Reset holds the sequencer in CLEAR, which grounds VDIV and VG, so the harness gives both nodes that initial condition and the operating point converges.
+
+## Trim codes centred at 6 after extraction
+
+With the drawn array the 20 trim_mc samples chose codes 4 to 10, centred near 6 instead of 8. The extraction puts 212 fF of wiring on VDIV (121 fF of it to VSS), about 2.5 units that the schematic did not have. CBOT went from 77 to 75 units.
+
+## Gate tap ratio and trim step moved by the array's tracks
+
+The first drawn array ran VG on a TopMetal1 line in the routing channel beside VDIV, and the tap ratio reached 0.290 at fast_hot (bench array, extracted, limit 0.30) from 14.9 fF between VDIV and VG. The trim step was 23.45 mV because the TB0 track coupled to VG and the substrate. VG moved to a Metal4 track in a channel widened from 6 to 8 um, and the tracks were reordered so that TB1 is TB0's only neighbour. The array bench then gave 0.261 to 0.263 and 25.30 to 25.36 mV.
