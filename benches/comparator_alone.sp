@@ -18,7 +18,7 @@ bicas vdd icas i = 0.25n * tanh(max(v(vdd) - v(icas), 0) / 0.05)
 biout vdd out i = 0.25n * tanh(max(v(vdd) - v(out), 0) / 0.05)
 bihyst vdd ihyst i = 60p * tanh(max(v(vdd) - v(ihyst), 0) / 0.05)
 citail itail 0 1p
-cistage istage 0 1p
+cistage istage 0 20f   $ the mirror's drains and the wire, since 1 pF delays the decision by milliseconds
 cicas icas 0 1p
 ciout out 0 1p
 cihyst ihyst 0 1p
@@ -56,10 +56,12 @@ set num_threads=1
 save v(vdiv) v(trip) v(vg)
 let tstop = 1m + 2 * 2 * 0.15 / 2
 tran 20u $&tstop 0 50u
+* Only edges on the triangle count. The decision left by the transient operating point can settle after
+* the release, which is no threshold.
 let rising = 0
 let falling = 0
-meas tran rising find v(vdiv) when v(trip)=vhalf rise=1
-meas tran falling find v(vdiv) when v(trip)=vhalf fall=1
+meas tran rising find v(vdiv) when v(trip)=vhalf rise=1 from=1m
+meas tran falling find v(vdiv) when v(trip)=vhalf fall=1 from=1m
 if rising = 0
   echo "comparator_alone: no rising threshold"
   quit 1
@@ -69,7 +71,7 @@ if falling = 0
   quit 1
 end
 let vg_rising = 0
-meas tran vg_rising find v(vg) when v(trip)=vhalf rise=1
+meas tran vg_rising find v(vg) when v(trip)=vhalf rise=1 from=1m
 if vg_rising = 0
   echo "comparator_alone: no VG at the rising threshold"
   quit 1

@@ -53,11 +53,20 @@ xdout OUT OUT VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 xs1 ISTAGE OUT VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs2 ISTAGE OUT VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* FIRST INVERTER
+* ISTAGE rests tens of mV from a rail when the die sits just past a threshold, and on a small overdrive it
+* crawls through mid-rail for up to a millisecond. A thin-oxide inverter leaked about 1.7 nA at such a rest
+* and drew a few uA of crowbar during a crawl. The first inverter is therefore a Schmitt trigger of
+* thick-oxide devices, which stay off at every rest level, and its feedback pair snaps DECIDE, so the
+* thin-oxide gates behind it never sit half on.
+xsn1 SINK ISTAGE VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ femtoamps at a 40 mV rest, 0.6 um for little gate on ISTAGE
+xsn2 DECIDE ISTAGE SINK VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ stacked, so that xfn can lift SINK
+xsp1 SOURCE ISTAGE VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ off at a rest 0.3 V below VDD
+xsp2 DECIDE ISTAGE SOURCE VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ stacked, so that xfp can pull SOURCE down
+xfn VDD DECIDE SINK VSS sg13_hv_nmos w=0.3u l=40u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ lifts SINK while DECIDE is high, long for 60 mV of hysteresis at ISTAGE
+xfp VSS DECIDE SOURCE VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ pulls SOURCE down while DECIDE is low
+
 * OUTPUT
-* A first inverter of L = 2 um parked DECIDE at mid-rail on a slow ISTAGE, with 57 nW of crossover in the
-* quiescent bench, so both inverters are short.
-xinvp DECIDE ISTAGE VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
-xinvn DECIDE ISTAGE VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xdecp DECIDEB DECIDE VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xdecn DECIDEB DECIDE VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xdrvp TRIP DECIDEB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ drives the pin and the level shifter

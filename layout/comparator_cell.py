@@ -25,8 +25,12 @@ DEVICES = (
     ("xdout", "nmosHV", 4, 2, 1, "OUT", "OUT", "VSS", "VSS"),
     ("xs1", "nmosHV", 4, 2, 1, "ISTAGE", "OUT", "VSS", "VSS"),
     ("xs2", "nmosHV", 4, 2, 1, "ISTAGE", "OUT", "VSS", "VSS"),
-    ("xinvp", "pmos", 0.15, 0.5, 1, "DECIDE", "ISTAGE", "VDD", "VDD"),
-    ("xinvn", "nmos", 0.15, 0.5, 1, "DECIDE", "ISTAGE", "VSS", "VSS"),
+    ("xsn1", "nmosHV", 0.3, 0.6, 1, "SINK", "ISTAGE", "VSS", "VSS"),
+    ("xsn2", "nmosHV", 0.3, 0.6, 1, "DECIDE", "ISTAGE", "SINK", "VSS"),
+    ("xsp1", "pmosHV", 0.3, 0.6, 1, "SOURCE", "ISTAGE", "VDD", "VDD"),
+    ("xsp2", "pmosHV", 0.3, 0.6, 1, "DECIDE", "ISTAGE", "SOURCE", "VDD"),
+    ("xfn", "nmosHV", 0.3, 40, 1, "VDD", "DECIDE", "SINK", "VSS"),
+    ("xfp", "pmosHV", 0.3, 40, 1, "VSS", "DECIDE", "SOURCE", "VDD"),
     ("xdecp", "pmos", 0.15, 0.5, 1, "DECIDEB", "DECIDE", "VDD", "VDD"),
     ("xdecn", "nmos", 0.15, 0.5, 1, "DECIDEB", "DECIDE", "VSS", "VSS"),
     ("xdrvp", "pmos", 0.5, 0.13, 1, "TRIP", "DECIDEB", "VDD", "VDD"),
@@ -42,7 +46,8 @@ COLUMNS = (
     ("load", ("ptap", "dummy", "xlm.1", "xlo.1", "xlo.2", "xlm.2", "dummy",
               "xrl1.1", "xrl1.2", "xrl2.1", "xrl2.2", "xrl3.1", "xrl3.2", "xrl4.1", "xrl4.2", "dummy", "ptap")),
     ("thick", ("ptap", "xs1", "xdout", "xs2", "xtohigh", "ptap", "xtolow", "ntap")),
-    ("logic", ("ptap", "xdrvn", "xdecn", "xinvn", "ntap", "xinvp", "xdecp", "xdrvp")),
+    ("trigger", ("ptap", "xfn", "xsn2", "xsn1", "ptap", "xsp1", "xsp2", "xfp", "ntap")),
+    ("logic", ("ptap", "xdrvn", "xdecn", "ntap", "xdecp", "xdrvp")),
 )
 DUMMY_OF = "xlm"
 PAIR_DRAINS = ("MIRROR", "OUT")

@@ -72,7 +72,7 @@ With IHYST steered by two hv NMOS switches on DECIDE and DECIDEB, the fast_hot c
 
 ## First inverter of L = 2 um parked DECIDE
 
-With the first cut's 0.15u/2u inverter on ISTAGE, the quiescent bench at code 9 gave 57 nW, because DECIDE parked at mid-rail and the level shifter fought it. A thick-oxide first inverter made DECIDE and TRIP slow and stopped the quiescent bench at the refresh, and a stacked pair of lv NMOS parked again (12.6 nW at code 9). The inverters are short (0.15u/0.5u).
+With the first cut's 0.15u/2u inverter on ISTAGE, the quiescent bench at code 9 gave 57 nW, because DECIDE parked at mid-rail and the level shifter fought it. A thick-oxide first inverter made DECIDE and TRIP slow and stopped the quiescent bench at the refresh, and a stacked pair of lv NMOS parked again (12.6 nW at code 9). The first inverter was made short (0.15u/0.5u) and later became a Schmitt trigger (next note).
 
 ## Mismatch samples stop at a decision at reltol 1e-5
 
@@ -89,3 +89,11 @@ With the drawn array the 20 trim_mc samples chose codes 4 to 10, centred near 6 
 ## Gate tap ratio and trim step moved by the array's tracks
 
 The first drawn array ran VG on a TopMetal1 line in the routing channel beside VDIV, and the tap ratio reached 0.290 at fast_hot (bench array, extracted, limit 0.30) from 14.9 fF between VDIV and VG. The trim step was 23.45 mV because the TB0 track coupled to VG and the substrate. VG moved to a Metal4 track in a channel widened from 6 to 8 um, and the tracks were reordered so that TB1 is TB0's only neighbour. The array bench then gave 0.261 to 0.263 and 25.30 to 25.36 mV.
+
+## Quiescent power over its limit at one trim code
+
+On the extracted core the quiescent bench gave 12.2, 8.1 and 6.0 nW at codes 7, 8 and 9. At code 8 the die sat just below its rising threshold and ISTAGE rested at 0.93 V, where the thin-oxide PMOS of the first inverter (0.15u/0.5u) conducted about 1.8 nA. At code 7 VDIV came back from each refresh 1.5 mV past the threshold, and ISTAGE crawled through mid-rail for about 0.5 ms. That inverter then drew 1 to 4 uA of crowbar, and the slow DECIDE behind it up to 11 uA more, about 0.46 nC each time. The first inverter is now a Schmitt trigger of thick-oxide devices (inputs 0.3u/0.6u, feedback 0.3u/40u), which stays off at every rest level of ISTAGE and snaps DECIDE, and the three codes give 6.5, 6.0 and 6.0 nW.
+
+## Long Schmitt inputs slowed ISTAGE
+
+A first Schmitt trigger had long inputs (0.3u/20u and 0.3u/4u) to bound the crowbar of a crawl. ISTAGE slews on roughly twice the pair's difference current (about 70 pA at 10 mV of overdrive), and their 14 um2 of thick gate oxide halved its slew rate (1.35 against 2.6 V/ms on the same step), so the delay at typical rose to 551 us on the extracted core. Inputs of 0.3u/0.6u have a twentieth of that gate area, and the delay came back to 267 and 293 us (rising and falling).
