@@ -18,8 +18,10 @@ xtail7 ITAIL IBIAS VDD VDD sg13_lv_pmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u 
 xtail8 ITAIL IBIAS VDD VDD sg13_lv_pmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * SECOND STAGE SOURCE
-xstage1 ISTAGE IBIAS VDD VDD sg13_lv_pmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   $ two units, 0.5 nA, twice IOUT
+xstage1 ISTAGE IBIAS VDD VDD sg13_lv_pmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   $ four units, 1 nA, four times IOUT
 xstage2 ISTAGE IBIAS VDD VDD sg13_lv_pmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xstage3 ISTAGE IBIAS VDD VDD sg13_lv_pmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xstage4 ISTAGE IBIAS VDD VDD sg13_lv_pmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * CASCODE REPLICA
 xcas ICAS IBIAS VDD VDD sg13_lv_pmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   $ one unit, 0.25 nA

@@ -45,13 +45,16 @@ xrl4 RL3 RLOAD VSS VSS sg13_lv_nmos w=0.5u l=150u ng=1 as=0.17p ad=0.17p ps=1.68
 * IOUT (0.25 nA) keeps this diode conducting across a decision, so OUT moves by tens of mV and the
 * first stage hands its difference current on instead of slewing OUT. Thick oxide puts OUT
 * between the cascode's and the pair's saturation limits.
-xdout OUT OUT VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdout OUT OUT VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SECOND STAGE
-* Two copies of the output diode against 0.5 nA, so the stage trips when the diode carries IOUT, at the
-* pair's balance.
-xs1 ISTAGE OUT VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2 ISTAGE OUT VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Four copies of the output diode against 1 nA, so the stage trips when the diode carries IOUT, at the
+* pair's balance, and ISTAGE slews on four times the pair's difference current. The copies' gate-to-drain
+* capacitance feeds ISTAGE's swing back into OUT as Miller current, so each copy is small (2u/1u, not 4u/2u).
+xs1 ISTAGE OUT VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2 ISTAGE OUT VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs3 ISTAGE OUT VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs4 ISTAGE OUT VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * FIRST INVERTER
 * ISTAGE rests tens of mV from a rail when the die sits just past a threshold, and on a small overdrive it

@@ -22,9 +22,11 @@ DEVICES = (
     ("xrl2", "nmos", 0.5, 150, 2, "RL1", "RLOAD", "RL2", "VSS"),
     ("xrl3", "nmos", 0.5, 150, 2, "RL2", "RLOAD", "RL3", "VSS"),
     ("xrl4", "nmos", 0.5, 150, 2, "RL3", "RLOAD", "VSS", "VSS"),
-    ("xdout", "nmosHV", 4, 2, 1, "OUT", "OUT", "VSS", "VSS"),
-    ("xs1", "nmosHV", 4, 2, 1, "ISTAGE", "OUT", "VSS", "VSS"),
-    ("xs2", "nmosHV", 4, 2, 1, "ISTAGE", "OUT", "VSS", "VSS"),
+    ("xdout", "nmosHV", 2, 1, 1, "OUT", "OUT", "VSS", "VSS"),
+    ("xs1", "nmosHV", 2, 1, 1, "ISTAGE", "OUT", "VSS", "VSS"),
+    ("xs2", "nmosHV", 2, 1, 1, "ISTAGE", "OUT", "VSS", "VSS"),
+    ("xs3", "nmosHV", 2, 1, 1, "ISTAGE", "OUT", "VSS", "VSS"),
+    ("xs4", "nmosHV", 2, 1, 1, "ISTAGE", "OUT", "VSS", "VSS"),
     ("xsn1", "nmosHV", 0.3, 0.6, 1, "SINK", "ISTAGE", "VSS", "VSS"),
     ("xsn2", "nmosHV", 0.3, 0.6, 1, "DECIDE", "ISTAGE", "SINK", "VSS"),
     ("xsp1", "pmosHV", 0.3, 0.6, 1, "SOURCE", "ISTAGE", "VDD", "VDD"),
@@ -45,13 +47,15 @@ COLUMNS = (
     ("cascode", ("ptap", "xrc1", "xrc2", "xrc3", "xrc4", "xcasc", "ptap")),
     ("load", ("ptap", "dummy", "xlm.1", "xlo.1", "xlo.2", "xlm.2", "dummy",
               "xrl1.1", "xrl1.2", "xrl2.1", "xrl2.2", "xrl3.1", "xrl3.2", "xrl4.1", "xrl4.2", "dummy", "ptap")),
-    ("thick", ("ptap", "xs1", "xdout", "xs2", "xtohigh", "ptap", "xtolow", "ntap")),
+    ("thick", ("ptap", "xs1", "xs2", "xdout", "xs3", "xs4", "xtohigh", "ptap", "xtolow", "ntap")),
     ("trigger", ("ptap", "xfn", "xsn2", "xsn1", "ptap", "xsp1", "xsp2", "xfp", "ntap")),
     ("logic", ("ptap", "xdrvn", "xdecn", "ntap", "xdecp", "xdrvp")),
 )
 DUMMY_OF = "xlm"
 PAIR_DRAINS = ("MIRROR", "OUT")
-TRACK_ORDER = ("VG", "ITAIL", "VSS", "VDD", "MIRROR", "OUT")   # lowest rows first; VG next to the pair
+# Lowest rows first, VG next to the pair. VSS lies between OUT and ISTAGE, because 6 fF between those two
+# tracks acted as Miller feedback around the second stage and added about 80 us of delay.
+TRACK_ORDER = ("VG", "ITAIL", "VDD", "MIRROR", "OUT", "VSS", "ISTAGE")
 
 # SPACING (um)
 PAIR_GAP = 2.4                     # between the input wells (NW.b1 asks 1.8)

@@ -425,7 +425,7 @@ def check_vss(plan, rows, columns):
 BRANCHES = (
     ("IBIAS", 2, "R"),                 # reference diode, always first
     ("ITAIL", 8, "T"),
-    ("ISTAGE", 2, "S"),
+    ("ISTAGE", 4, "S"),
     ("ICAS", 1, "C"),
     ("IOUT", 1, "O"),
 )
