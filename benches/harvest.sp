@@ -56,6 +56,10 @@ spre_store vstore set_store precharge 0 precharge_switch
 
 .control
 set num_threads=1
+
+* At slow_cold the run stopped with "timestep too small" at a falling decision (trouble reported in the input
+* well's junction model) at reltol 1e-5. It runs through at 1e-6, in about 7 minutes a corner.
+option reltol=1e-6
 save v(vmems) v(xdut.hgate) v(vstore) v(p1) v(p2)
 tran 20u 357.2m 0 50u
 

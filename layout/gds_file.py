@@ -1,3 +1,4 @@
+import argparse
 import os
 
 import klayout.db as db
@@ -19,6 +20,21 @@ def drawn_cells(netlist, folder):
     paths = [path for path in paths if os.path.isfile(path)]
     if not paths:
         raise LayoutError(f"{netlist}: defines no cell with a GDS in {folder}")
+    return paths
+
+
+def input_paths(description):
+    """GDS files named on the command line, and those of every cell that --cells-of NETLIST defines."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds", nargs="*", help="GDS files with one top cell each")
+    parser.add_argument("--cells-of", metavar="NETLIST", help="also every cell that NETLIST defines, from --gds-dir")
+    parser.add_argument("--gds-dir", default="build/gds")
+    arguments = parser.parse_args()
+    paths = list(arguments.gds)
+    if arguments.cells_of:
+        paths += drawn_cells(arguments.cells_of, arguments.gds_dir)
+    if not paths:
+        raise LayoutError("no GDS file given")
     return paths
 
 

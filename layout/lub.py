@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-import argparse
 import math
 import sys
 
 import klayout.db as db
 
-from gds_file import LayoutError, drawn_cells, flat_region, read_top
+from gds_file import LayoutError, input_paths, flat_region, read_top
 
 # KIT LAYERS
 ACTIV = (1, 0)
@@ -75,20 +74,10 @@ def measure(path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Largest distance from N+ area outside a well to a substrate tie (LU.b).")
-    parser.add_argument("gds", nargs="*", help="GDS files with one top cell each")
-    parser.add_argument("--cells-of", metavar="NETLIST", help="also every cell that NETLIST defines, from --gds-dir")
-    parser.add_argument("--gds-dir", default="build/gds")
-    arguments = parser.parse_args()
 
     distance, shapes = 0.0, 0
     try:
-        paths = list(arguments.gds)
-        if arguments.cells_of:
-            paths += drawn_cells(arguments.cells_of, arguments.gds_dir)
-        if not paths:
-            raise LayoutError("no GDS file given")
-        for path in paths:
+        for path in input_paths("Largest distance from N+ area outside a well to a substrate tie (LU.b)."):
             file_distance, file_shapes = measure(path)
             distance = max(distance, file_distance)
             shapes += file_shapes

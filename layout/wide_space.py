@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import math
 import sys
 from collections import defaultdict
@@ -7,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from gds_file import LayoutError, drawn_cells, flat_region, read_top, to_dbu
+from gds_file import LayoutError, input_paths, flat_region, read_top, to_dbu
 
 
 @dataclass(frozen=True)
@@ -127,20 +126,10 @@ def measure(path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Space beside wide metal lines (M1.e, Mn.e, Mn.f, TM2.bR).")
-    parser.add_argument("gds", nargs="*", help="GDS files with one top cell each")
-    parser.add_argument("--cells-of", metavar="NETLIST", help="also every cell that NETLIST defines, from --gds-dir")
-    parser.add_argument("--gds-dir", default="build/gds")
-    arguments = parser.parse_args()
 
     totals = {rule.name: Result() for rule in RULES}
     try:
-        paths = list(arguments.gds)
-        if arguments.cells_of:
-            paths += drawn_cells(arguments.cells_of, arguments.gds_dir)
-        if not paths:
-            raise LayoutError("no GDS file given")
-        for path in paths:
+        for path in input_paths("Space beside wide metal lines (M1.e, Mn.e, Mn.f, TM2.bR)."):
             for name, result in measure(path).items():
                 totals[name].add(result)
     except LayoutError as error:
