@@ -53,9 +53,7 @@ COLUMNS = (
 )
 DUMMY_OF = "xlm"
 PAIR_DRAINS = ("MIRROR", "OUT")
-# Lowest rows first, VG next to the pair. VSS lies between OUT and ISTAGE, because 6 fF between those two
-# tracks acted as Miller feedback around the second stage and added about 80 us of delay.
-TRACK_ORDER = ("VG", "ITAIL", "VDD", "MIRROR", "OUT", "VSS", "ISTAGE")
+TRACK_ORDER = ("VG", "ITAIL", "VDD", "MIRROR", "OUT", "VSS")   # lowest rows first, VG next to the pair
 
 # SPACING (um)
 PAIR_GAP = 2.4                     # between the input wells (NW.b1 asks 1.8)
@@ -67,6 +65,7 @@ RISER_PITCH = 0.52                 # Via1 landings 0.29 wide at 0.23 apart (M2.b
 REUSE = 4.0                        # longest Metal1 jog onto a passing riser of the same net
 PAD = 0.31                         # Metal1 landing of a Via1 (M1.d asks 0.09 um2)
 TRACK = 0.3                        # Metal3 track width
+LOCAL = 0.2                        # Metal2 and Metal3 width of a net kept out of the band (M2.a, M3.a)
 TRACK_PITCH = 0.8
 TRACK_GAP = 0.8                    # between two tracks on one row
 BAND_GAP = 1.0                     # top of the devices to the lowest track
@@ -81,6 +80,23 @@ WELL_MARGIN = 0.31                 # NW.c, for the input wells
 OXIDE_MARGIN = 0.45                # ThickGateOx beyond the thick devices and their pads
 TAP_GAP = 0.36                     # input well tap active to the device's pSD
 TAP_SIDE = 0.36
+
+# SECOND STAGE ROUTING
+# ISTAGE slews on a few hundred pA, so every fF on it adds delay, and ISTAGE to OUT counts about four times
+# over as Miller feedback through the stage copies. ISTAGE therefore never enters the band. Its risers end at
+# their last via and are joined by one Metal3 jumper beside the devices, and its port sits on the bottom edge
+# under the stage copies.
+LOCAL_NETS = ("ISTAGE",)
+BOTTOM_PORTS = ("ISTAGE",)
+# Instance -> side of its gate riser and pitches beyond that side's own riser (or column), and pitches of the
+# drain riser beyond the drain column. The OUT gates of the stage share one riser beyond the VSS sources,
+# and the ISTAGE drains rise one pitch clear of the drain columns, so OUT and ISTAGE never run side by side.
+ROUTING = {
+    "xs1": ("source", 1, 1), "xs2": ("source", 1, 1), "xdout": ("source", 1, 0),
+    "xs3": ("source", 1, 1), "xs4": ("source", 1, 1),
+    "xsn1": ("source", 4, 0), "xsn2": ("source", 4, 0), "xsp1": ("source", 4, 0), "xsp2": ("source", 4, 0),
+}
+DIODE_STRAPS = ("xdout",)                 # drain joined to its own gate pad on Metal1, no drain riser
 
 
 # DEVICE TABLE
@@ -183,6 +199,7 @@ class Device:
         centre = (self.left + self.right) / 2
         self.source = min((b[0][0] + b[1][0]) / 2 for b in metal if b[1][0] < centre)
         self.drain = max((b[0][0] + b[1][0]) / 2 for b in metal if b[0][0] > centre)
+        self.drain_width = max(b[1][0] - b[0][0] for b in metal if b[0][0] > centre)
         boxes = [polygon.bounding_box() for polygon in cell.polygons]
         self.outline = (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
                         max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
@@ -258,22 +275,29 @@ class Column:
         self.previous = kind
         return y0
 
-    def add_device(self, device, nets, kind):
+    def add_device(self, device, nets, kind, name=None):
         drain, gate, source = nets
         extra_low = min(device.outline[1], device.middle - PAD / 2)
         extra_high = max(device.outline[3], device.pad_y + PAD / 2, device.top + NECK + GATE_PAD)
         y0 = self.advance(kind, extra_low, extra_high)
         self.drawing.references.append((device.cell, (0.0, y0), False, device.outline))
         y = y0 + device.middle
+        gate_side, gate_pitches, drain_pitches = ROUTING.get(name, (None, 0, 0))
+        strap = name in DIODE_STRAPS
 
         # SOURCE AND DRAIN
+        claimed = {}
         for net, column, step in ((source, device.source, -RISER_PITCH), (drain, device.drain, RISER_PITCH)):
+            if step > 0 and strap:
+                continue
             if step < 0:
                 x = self.claim(net, column, -1e9, column, step)
             else:
-                x = self.claim(net, column, column, 1e9, step)
+                start = column + drain_pitches * step
+                x = self.claim(net, start, start, 1e9, step)
             if x is None:
                 raise SystemExit(f"{self.name}: no riser left for {net}")
+            claimed[step > 0] = x
             self.drawing.box("Metal1", min(x, column) - PAD / 2, y - PAD / 2, max(x, column) + PAD / 2, y + PAD / 2)
             self.vias.append((net, x, y))
 
@@ -281,18 +305,32 @@ class Column:
         length = device.gate[1] - device.gate[0]
         middle = (device.gate[0] + device.gate[1]) / 2
         x = None
-        if length >= 1.0:
-            x = self.claim(gate, middle, device.gate[0] + 0.3, device.gate[1] - 0.3, RISER_PITCH)
+        if gate_side == "source":
+            start = claimed[False] - gate_pitches * RISER_PITCH
+            x = self.claim(gate, start, -1e9, claimed[False] - RISER_PITCH, -RISER_PITCH)
             if x is None:
-                x = self.claim(gate, middle, device.gate[0] + 0.3, device.gate[1] - 0.3, -RISER_PITCH)
-        if x is not None:
-            centre, y_pad = gate_contact(self.drawing, device, x, y0)
-        else:
+                raise SystemExit(f"{self.name}: no riser left for {gate}")
             centre, y_pad = gate_contact(self.drawing, device, middle, y0)
-            x = self.claim_anywhere(gate, centre)
-            self.drawing.box("Metal1", min(x, centre) - PAD / 2, y_pad - PAD / 2, max(x, centre) + PAD / 2,
-                             y_pad + PAD / 2)
-        self.vias.append((gate, x, y_pad))
+            self.drawing.box("Metal1", x - PAD / 2, y_pad - PAD / 2, centre + PAD / 2, y_pad + PAD / 2)
+            if strap:
+                self.drawing.box("Metal1", centre, y_pad - PAD / 2, device.drain + device.drain_width / 2,
+                                 y_pad + PAD / 2)
+                self.drawing.box("Metal1", device.drain - device.drain_width / 2, y, device.drain
+                                 + device.drain_width / 2, y_pad)
+            self.vias.append((gate, x, y_pad))
+        else:
+            if length >= 1.0:
+                x = self.claim(gate, middle, device.gate[0] + 0.3, device.gate[1] - 0.3, RISER_PITCH)
+                if x is None:
+                    x = self.claim(gate, middle, device.gate[0] + 0.3, device.gate[1] - 0.3, -RISER_PITCH)
+            if x is not None:
+                centre, y_pad = gate_contact(self.drawing, device, x, y0)
+            else:
+                centre, y_pad = gate_contact(self.drawing, device, middle, y0)
+                x = self.claim_anywhere(gate, centre)
+                self.drawing.box("Metal1", min(x, centre) - PAD / 2, y_pad - PAD / 2, max(x, centre) + PAD / 2,
+                                 y_pad + PAD / 2)
+            self.vias.append((gate, x, y_pad))
         for well in device.wells:
             self.groups["well"].append(Drawing.place_outline((well[0][0], well[0][1], well[1][0], well[1][1]),
                                                              (0.0, y0), False))
@@ -364,7 +402,8 @@ def build_column(name, entries, table, pcells):
             continue
         device = entry_device(entry, table)
         nets = ("VSS", "VSS", "VSS") if entry == "dummy" else (device["d"], device["g"], device["s"])
-        column.add_device(pcells[pcell_name(device)], nets, kinds[device["pcell"]])
+        name = None if entry == "dummy" else device["name"]
+        column.add_device(pcells[pcell_name(device)], nets, kinds[device["pcell"]], name)
 
     # WELLS AND OXIDE
     for run in merge_runs(column.groups["well"], 2 * GROUP_GAP):
@@ -441,6 +480,25 @@ def assign_rows(spans):
     return placed, len(rows)
 
 
+def local_route(cell, net, spans, bottom):
+    """Risers of a net kept out of the band, joined by one Metal3 jumper where all of them overlap. The riser
+    that reaches lowest carries on down to the bottom edge for the port, whose foot is returned."""
+    low = max(low for low, _ in spans.values())
+    high = min(high for _, high in spans.values())
+    if low > high:
+        raise SystemExit(f"{net}: risers share no height for a jumper")
+    jumper = snap((low + high) / 2)
+    port_x = min(spans, key=lambda x: spans[x][0])
+    for x, (low, high) in spans.items():
+        foot = bottom if net in BOTTOM_PORTS and x == port_x else snap(low) - 0.145
+        box(cell, "Metal2", x - LOCAL / 2, foot, x + LOCAL / 2, snap(high) + 0.145)
+        if len(spans) > 1:
+            via(cell, "Via2", x, jumper)
+    if len(spans) > 1:
+        box(cell, "Metal3", min(spans) - LOCAL / 2, jumper - LOCAL / 2, max(spans) + LOCAL / 2, jumper + LOCAL / 2)
+    return port_x, bottom
+
+
 # COMPARATOR
 def place(pcell_dir):
     table = devices()
@@ -476,11 +534,13 @@ def draw_comparator(pcell_dir, name="comparator"):
             y = snap(y + dy)
             if key in risers and risers[key][0] != net:
                 raise SystemExit(f"riser at {key:.2f} carries {risers[key][0]} and {net}")
-            low = min(y, risers[key][1]) if key in risers else y
-            risers[key] = (net, low)
+            low, high = (min(y, risers[key][1]), max(y, risers[key][2])) if key in risers else (y, y)
+            risers[key] = (net, low, high)
             via(cell, "Via1", key, snap(y))
     spans = {}
-    for x, (net, _) in risers.items():
+    for x, (net, _, _) in risers.items():
+        if net in LOCAL_NETS:
+            continue
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
     spans = {net: (snap(low - 0.2), snap(max(high + 0.2, low + 1.0))) for net, (low, high) in spans.items()}
@@ -490,7 +550,14 @@ def draw_comparator(pcell_dir, name="comparator"):
     spans.update({net: (start, spans[net][1]) for net in PAIR_DRAINS})
     rows, count = assign_rows(spans)
     track_y = {net: snap(band + row * TRACK_PITCH) for net, row in rows.items()}
-    for x, (net, low) in risers.items():
+    bottom = snap(cell.bounding_box()[0][1])
+    local_ports = {}
+    for net in LOCAL_NETS:
+        local_ports[net] = local_route(cell, net, {x: (low, high) for x, (other, low, high) in risers.items()
+                                                   if other == net}, bottom)
+    for x, (net, low, _) in risers.items():
+        if net in LOCAL_NETS:
+            continue
         box(cell, "Metal2", x - RISER / 2, snap(low) - 0.145, x + RISER / 2, track_y[net] + 0.145)
         via(cell, "Via2", x, track_y[net])
     ends = {}
@@ -505,6 +572,9 @@ def draw_comparator(pcell_dir, name="comparator"):
             _, x, y = wells[net]
             y = snap(y + offsets[0][1])
             port(cell, net, "Metal1", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        elif net in local_ports:
+            x, y = local_ports[net]
+            port(cell, net, "Metal2", x - LOCAL / 2, y, x + LOCAL / 2, y + 0.6)
         elif net in ends:
             start, end, y = ends[net]
             port(cell, net, "Metal3", end - 0.6, y - TRACK / 2, end, y + TRACK / 2)

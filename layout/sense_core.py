@@ -430,6 +430,9 @@ BRANCHES = (
     ("IOUT", 1, "O"),
 )
 HYSTERESIS = "IHYST"                   # 2u/44u source beyond the left dummy
+# Drain tracks from the row upwards. ISTAGE takes the lowest track, over the n-well and well clear of the
+# bias tracks, because its coupling to ITAIL and ICAS on either side slowed the second stage.
+TRACK_ORDER = ("ISTAGE", "IBIAS", "ITAIL", "ICAS", "IOUT")
 
 # MIRROR UNITS AND SPACING (um)
 PMOS_UNIT = "pmos_unit"
@@ -441,7 +444,9 @@ TAP = 1.0                              # ntap1 and ptap1 width (NBL.a)
 WELL_MARGIN = 0.24                     # NWell and nBuLay beyond the ntap1 (NW.e)
 TIE_SPACE = 0.8                        # NWell and nBuLay to the substrate tie (NBL.f asks 0.5)
 TRACK_PITCH = 1.0                      # Metal3 branch tracks above the row
+ISTAGE_SPACE = 3.0                     # ISTAGE track to the next track up
 TRACK_WIDTH = 0.4
+ISTAGE_WIDTH = 0.2                     # M3.a minimum, for the least area on ISTAGE
 STRAP = 0.4                            # Metal2 gate strap
 RISER = 0.3                            # Metal2 drain risers
 PAD = 0.32                             # Metal1 over a contact that carries a Via1
@@ -615,7 +620,11 @@ def draw_bias_mirror(unit, hysteresis, row, branches=BRANCHES, name="bias_mirror
     # alike for every branch. The reference diode is closed at the right end, between its track and the gate strap.
     via_y = snap(unit.drain[1] + 0.15)
     nets = [net for net, _, _ in branches]
-    tracks = {net: snap(via_y + 0.9 + index * TRACK_PITCH) for index, net in enumerate(nets)}
+    tracks = {}
+    y = via_y + 0.9
+    for net in TRACK_ORDER:
+        tracks[net] = snap(y)
+        y += ISTAGE_SPACE if net == "ISTAGE" else TRACK_PITCH
     reach = {net: edge for net in nets}
     for x, net in zip(xs[1:-1], row):
         centre = snap(x + unit.width / 2)
@@ -628,8 +637,9 @@ def draw_bias_mirror(unit, hysteresis, row, branches=BRANCHES, name="bias_mirror
     box(cell, "Metal2", join_x - RISER / 2, gate_y, join_x + RISER / 2, reference)
     via(cell, "Via2", join_x, reference)
     for net, y in tracks.items():
-        box(cell, "Metal3", reach[net], y - TRACK_WIDTH / 2, edge, y + TRACK_WIDTH / 2)
-        port(cell, net, "Metal3", edge - 1.0, y - TRACK_WIDTH / 2, edge, y + TRACK_WIDTH / 2)
+        half = (ISTAGE_WIDTH if net == "ISTAGE" else TRACK_WIDTH) / 2
+        box(cell, "Metal3", reach[net], y - half, edge, y + half)
+        port(cell, net, "Metal3", edge - 1.0, y - half, edge, y + half)
 
     # HYSTERESIS DRAIN
     centre = hysteresis.width / 2
