@@ -2,10 +2,6 @@
 * The deck sets VDD, VMEMS, VSTORE, CLK, REFRESH and RST_N and the parameter code.
 xdut vdd 0 vmems p1 p2 vstore vref ibias trim0 trim1 trim2 trim3 clk refresh rst_n trip henmark_trip
 
-* Reset holds the sequencer in CLEAR, which grounds VDIV and the gate tap. The operating point starts from
-* there, because a floating tap made it fail on some mismatch samples.
-.ic v(xdut.vdiv)=0 v(xdut.vg)=0
-
 * reference and bias
 vref vref_source 0 {vref}
 rref vref_source vref 100k

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (henmark-trip architecture) was reviewed before any circuit existed by reviewers who had only the requirements and the architecture. They worked concrete cases through it by hand and reported faults they could show. A second reading added four cases (S1 to S4), each then run on the circuit where it is built. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Figures in the failing cases are the reviewers' hand estimates, and figures under "covered by" come from the schematic in the CI run unless a row says otherwise. Tests named as rows run in CI through ``signoff run signoff/henmark_trip.toml`` and fail it when their bound is missed, unless the row stands in ``signoff/pending``, as both doubler rows of R1 do.
+The architecture (henmark-trip architecture) was reviewed before any circuit existed by reviewers who had only the requirements and the architecture. They worked concrete cases through it by hand and reported faults they could show. A second reading added four cases (S1 to S4), each then run on the circuit where it is built. Revision A1 of the architecture (comparator headroom and delay) was reviewed in the same way before it was built, with rows A1-1 to A1-3. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Figures in the failing cases are the reviewers' hand estimates, and figures under "covered by" come from the schematic in the CI run unless a row says otherwise. Tests named as rows run in CI through ``signoff run signoff/henmark_trip.toml`` and fail it when their bound is missed, unless the row stands in ``signoff/pending``, as both doubler rows of R1 do.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
    * - R3
      - The pair's common source follows the lower well by only n - 1 (0.10 to 0.15) of its drop, so a gate bias set for the trip point forward-biases the VDIV well far below it and injects tens of pA into VDIV.
      - blocks trip_corners
-     - The pair's gates are taken to VSS, so the common source sits at the pair's VSG for every VDIV from 0 to 0.95 V.
+     - The first cut took the pair's gates to VSS, so the common source sat at the pair's VSG for every VDIV from 0 to 0.95 V. Revision A1 puts them on a capacitive tap of VDIV (VG about VDIV/4, reset with VDIV), which keeps that bias with VDIV grounded and adds about 0.16 V of headroom at the trip point (rows A1-1 and A1-3).
      - Row ``injection`` of bench ``injection`` at fast_hot and typical (at most 1 pA for VDIV at or above 0.25 V, averaged over each 10 mV of a 0.1 V/s ramp) and row ``forward_bias`` (at most 200 mV at fast_hot); bench ``trip`` cases ``refresh_2v0`` and ``refresh_1v5``.
    * - R4
      - A 10 kOhm harvest switch dumps VMEMS into 33 nF in microseconds, long before the comparator can reopen it.
@@ -76,4 +76,19 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
      - Power and delay are judged on the schematic, although the requirements judge them with the sensing core extracted; 10 fF of wiring on the first stage's output adds about 50 us.
      - risks quiescent_power, delay
      - A configuration of kind analog for the drawn sensing core, with DRC and LVS, and the quiescent and delay benches run on its extracted netlist.
-     - Not built yet (pending ``sense_core_layout``, ``quiescent_power_extracted`` and ``delay_extracted``). Delay already misses on the schematic.
+     - Configuration ``signoff/sense_core.toml`` (kind analog): DRC and LVS of comparator, bias_mirror and cap_array, one row on each cell alone, the own LU.b and wide-line spacing scripts, and the planted layout fault ``input_wells_merged``. ``signoff/henmark_trip.toml`` simulates the three cells from their extraction (the array from a merged extraction), so rows ``quiescent_power`` and ``delay`` are judged on the extracted core. Figures in the results tables of the datasheet.
+   * - A1-1
+     - With VDIV and VG grounded (CLEAR, RELEASE, power-up) the VDIV-side device carries the whole tail into the load's diode side. A load dense enough to saturate at fast_hot needs at least 0.227 V there, which lifts the common source to 0.24 to 0.33 V and injects 4 to 18 pA into the well.
+     - blocks the forward-bias bound
+     - The diode side keeps the first cut's 0.5u/150u. Gain comes from a cascode on the output side, biased from a replica of four cascode units over four load units at 0.25 nA.
+     - Row ``forward_bias`` of bench ``injection`` (VDIV held in 100 ms steps from 0.25 to 0.95 V with a CLEAR before each, the CLEAR intervals included) at fast_hot. ``make crossings`` ran the same bench at ss and 70 C: 286 mV during CLEAR and 148 mV in the holds, a miss that stands in ``signoff/pending`` (crossing_forward_bias).
+   * - A1-2
+     - The raised common source lets OUT rest about 0.1 V below it when high and near 0.06 V when low, so each decision slews 0.19 V or more, 115 us before the second stage.
+     - risks delay
+     - OUT is held by a thick-oxide diode that always carries 0.25 nA plus the pair's difference current, so OUT moves by about 30 mV, and four copies of that diode against 1 nA form the second stage. The drawn ISTAGE node is kept away from OUT, because 4 fF between them acted as Miller feedback.
+     - Row ``delay`` on the extracted core at every corner. The delay bench prints OUT's rest levels and switching point and the headroom at the trip point (VG, common source, the pair's VDS, the cascode's VDS).
+   * - A1-3
+     - The tap is reset only in CLEAR. Its reset switch leaks about 39 fA at fast_hot, so over a 9.5 s ramp VG droops to VSS and the injection bench would measure the first cut's gate bias, hiding about 0.06 V of forward bias at VDIV = 0.25 V.
+     - risks the injection row
+     - Every comparator bench carries the drawn array and its switches, with the real tap and a CLEAR. The injection sweep holds VDIV in 100 ms steps with a CLEAR between them and averages each hold.
+     - Row ``injection`` (at most 1 pA for VDIV from 0.25 to 0.95 V) at typical and fast_hot. The pair's gates tunnel 0.16 to 0.79 pA into VG, so VG rises 67 to 123 mV above VDIV/4 over 80 ms. That drift is common mode and reaches VDIV through CX by about 1 percent, and the stepped sweep includes it.

@@ -19,10 +19,10 @@ henmark-trip is a nanowatt harvest controller for an electrostatic MEMS vibratio
 | block | circuit | main sizes |
 |---|---|---|
 | doubler | three diode-connected sg13_hv_pmos, each n-well on its own cathode | 20u/0.45u |
-| cap_array | cap_cmim units of 7.45 um (84.4 fF): CTOP 32 units, CBOT 78 units, trim 1, 2, 4 and 8 units on VDIV | 10.6 pF on VDIV |
-| divider_switches | hv PMOS series switch (well at VMEMS), hv NMOS resets on VTOP and VDIV, four hv NMOS trim switches driven straight from TRIM | trim switches 0.3u/8u |
-| bias_mirror | lv PMOS units of 2u/10u (0.25 nA) mirrored from IBIAS: tail 8 units (2 nA), second stage 4 units (1 nA), hysteresis source 2u/44u | |
-| comparator | bulk-driven lv PMOS pair with gates at VSS, each device in its own n-well, lv NMOS mirror load, hysteresis current steered by the decision, second stage of one load unit, three inverters to TRIP | pair 0.3u/10u, load 0.5u/150u |
+| cap_array | cap_cmim units of 7.45 um (84.4 fF): CTOP 32 units, CBOT 75 units, trim 1, 2, 4 and 8 units on VDIV, gate tap CX 1 unit (VDIV to VG) over CY 3 units (VG to VSS); drawn common-centroid in a ring of dummy units | 10.6 pF on VDIV, VG about VDIV/4 |
+| divider_switches | hv PMOS series switch (well at VMEMS), hv NMOS resets on VTOP, VDIV and VG, four hv NMOS trim switches driven straight from TRIM | trim switches 0.3u/8u |
+| bias_mirror | lv PMOS units of 2u/10u (0.25 nA) mirrored from IBIAS: tail 8 units (2 nA), second stage 4 units (1 nA), cascode replica 1 unit, output diode 1 unit, hysteresis source 2u/44u; drawn as one interdigitated row | |
+| comparator | bulk-driven lv PMOS pair with gates on the tap VG, each device in its own n-well; lv NMOS mirror load with a replica-biased cascode on its output side; OUT held by a thick-oxide diode at 0.25 nA; second stage of four copies of that diode against 1 nA; Schmitt trigger of thick-oxide devices and two inverters to TRIP; hysteresis current steered by the decision | pair 0.3u/10u, load 0.5u/150u, stage 2u/1u |
 | level_shifter | static hv latch powered from VMEMS, pull-ups current-starved by their 150 um channels, power-up keeper; used for HGATE and SGATE | pull-ups 0.3u/150u and 0.15u/150u |
 | harvest_switch | one sg13_hv_pmos from VMEMS into VSTORE, well at VMEMS | 0.3u/90u, 3.17 MOhm (bench hswitch, schematic) |
 | refresh_seq | two dfrbpq_1 flip-flops and a few gates from rtl/refresh_seq.sv, synthesised by yosys and simulated as transistors | |

@@ -80,7 +80,7 @@ Six to eight of 20 hysteresis samples, and the nominal slow_cold delay triangle,
 
 ## Trim ramps fail their operating point on the floating tap
 
-Two of 20 trim_mc samples stopped before the first time point ("Transient op failed", trouble at node xdut.vg): gmin and source stepping both gave up on the whole macro with the gate tap floating between CX and CY. Reset holds the sequencer in CLEAR, which grounds VDIV and VG, so the harness gives both nodes that initial condition and the operating point converges.
+Two of 20 trim_mc samples stopped before the first time point ("Transient op failed", trouble at node xdut.vg): gmin and source stepping both gave up on the whole macro with the gate tap floating between CX and CY. Reset holds the sequencer in CLEAR, which grounds VDIV and VG, so the trim ramp gives both nodes that initial condition and the operating point converges. The same initial condition made the harvest bench fail its operating point at typical, so only the trim ramp carries it.
 
 ## Trim codes centred at 6 after extraction
 
