@@ -6,11 +6,6 @@
 
 vdd vdd 0 {vdd}
 
-* Reset holds the sequencer in CLEAR, which grounds VDIV and the gate tap. The operating point starts from
-* there, because the floating tap made it fail on some mismatch samples. The harvest bench fails its
-* operating point with the same lines, so they stay here.
-.ic v(xdut.vdiv)=0 v(xdut.vg)=0
-
 * RESET, ONE REFRESH
 * CLK runs two edges after RST_N rises and, for each request, to the fourth edge after the edge that samples
 * REFRESH low, then stops (the port rule). Edges of 2 ns, as the cell library is characterised.

@@ -1,7 +1,8 @@
 import pytest
 
 from trim.code import CodeError, pick_code
-from trim.production import OPTIONS, RETRY_OPTIONS, Bench, TimestepFailure, TrimFailure, typical_header
+from trim.production import (OPTIONS, RETRY_OPTIONS, STARTS, Bench, OperatingPointFailure, TimestepFailure,
+                             TrimFailure, typical_header)
 from trim.record import Record, RecordError, first_trip, read_record, release_point, trip_point
 
 CASES = "tests/cases"
@@ -163,9 +164,11 @@ class ScriptedBench(Bench):
     def __init__(self, outcomes):
         self.outcomes = list(outcomes)
         self.options = []
+        self.starts = []
 
-    def run_ramp(self, name, code, v_refresh, t_hold, v_peak, v_end, options):
+    def run_ramp(self, name, code, v_refresh, t_hold, v_peak, v_end, options, start):
         self.options.append(options)
+        self.starts.append(start)
         outcome = self.outcomes.pop(0)
         if isinstance(outcome, Exception):
             raise outcome
@@ -182,6 +185,27 @@ def test_second_timestep_failure_fails():
     bench = ScriptedBench([TimestepFailure("first"), TimestepFailure("second")])
     with pytest.raises(TrimFailure, match="second"):
         bench.ramp("search_8", 8, 2.75, 1e-3, 3.3)
+
+
+def test_failed_operating_point_tries_the_next_start():
+    bench = ScriptedBench([OperatingPointFailure("no operating point"), "record"])
+    assert bench.ramp("search_8", 8, 2.75, 1e-3, 3.3) == "record"
+    assert bench.starts == list(STARTS[:2])
+    assert bench.options == [OPTIONS, OPTIONS]
+
+
+def test_timestep_failure_after_a_later_start_keeps_that_start():
+    bench = ScriptedBench([OperatingPointFailure("no operating point"), TimestepFailure("edge"), "record"])
+    assert bench.ramp("search_8", 8, 2.75, 1e-3, 3.3) == "record"
+    assert bench.starts == [STARTS[0], STARTS[1], STARTS[1]]
+    assert bench.options == [OPTIONS, OPTIONS, RETRY_OPTIONS]
+
+
+def test_no_operating_point_from_any_start_fails():
+    bench = ScriptedBench([OperatingPointFailure("no operating point")] * len(STARTS))
+    with pytest.raises(TrimFailure, match="no operating point from any start"):
+        bench.ramp("search_8", 8, 2.75, 1e-3, 3.3)
+    assert bench.starts == list(STARTS)
 
 
 def test_other_ngspice_failure_is_not_retried():

@@ -19,6 +19,11 @@ OPTIONS = "method=gear reltol=1e-5 gmin=1e-15 abstol=1e-15"
 # ngspice stops now and then with "timestep too small" at a TRIP edge, on one sample and not on its
 # neighbours. Such a ramp is run once more with a tighter reltol, and fails if that stops too.
 RETRY_OPTIONS = "method=gear reltol=1e-6 gmin=1e-15 abstol=1e-15"
+# The whole macro's operating point fails now and then (gmin and source stepping give up), on one mismatch
+# sample and not on its neighbours, with the gate tap floating between CX and CY. Each start below gives the
+# reset state (CLEAR grounds VDIV and VG) in another way, and the next one is tried when the first time point
+# can't be found.
+STARTS = ("", ".ic v(xdut.vg)=0", ".nodeset v(xdut.vdiv)=0 v(xdut.vg)=0", ".ic v(xdut.vdiv)=0 v(xdut.vg)=0")
 TYPICAL = {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "dio": "dio_tt"}
 
 
@@ -27,6 +32,10 @@ class TrimFailure(RuntimeError):
 
 
 class TimestepFailure(TrimFailure):
+    pass
+
+
+class OperatingPointFailure(TimestepFailure):
     pass
 
 
@@ -56,13 +65,17 @@ class Bench:
 
     def ramp(self, name, code, v_refresh, t_hold, v_peak, v_end=None):
         """Run one ramp of VMEMS at a trim code and return its record."""
-        try:
-            return self.run_ramp(name, code, v_refresh, t_hold, v_peak, v_end, OPTIONS)
-        except TimestepFailure as failure:
-            print(f"{name}: {failure}, run again with {RETRY_OPTIONS}", file=sys.stderr)
-            return self.run_ramp(name, code, v_refresh, t_hold, v_peak, v_end, RETRY_OPTIONS)
+        for start in STARTS:
+            try:
+                return self.run_ramp(name, code, v_refresh, t_hold, v_peak, v_end, OPTIONS, start)
+            except OperatingPointFailure as failure:
+                print(f"{name}: {failure} from start '{start}'", file=sys.stderr)
+            except TimestepFailure as failure:
+                print(f"{name}: {failure}, run again with {RETRY_OPTIONS}", file=sys.stderr)
+                return self.run_ramp(name, code, v_refresh, t_hold, v_peak, v_end, RETRY_OPTIONS, start)
+        raise TrimFailure(f"{name}: no operating point from any start")
 
-    def run_ramp(self, name, code, v_refresh, t_hold, v_peak, v_end, options):
+    def run_ramp(self, name, code, v_refresh, t_hold, v_peak, v_end, options, start):
         v_end = v_peak if v_end is None else v_end
         header = self.directory / f"{name}.header.spice"
         header.write_text(self.header)
@@ -78,6 +91,7 @@ class Bench:
 .param code={code} vstore_start=2.0
 .param v_refresh={v_refresh} t_hold={t_hold} v_start={RAMP_START} v_peak={v_peak} v_end={v_end} slope={SLOPE}
 .include {ROOT}/benches/trim_ramp.inc
+{start}
 .options {options}
 .control
 set num_threads=1
@@ -95,7 +109,10 @@ wrdata {record} v(vmems) v(trip) v(xdut.vdiv)
         with open(log, "w") as output:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.directory, stdout=output,
                                     stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"})
-        if result.returncode != 0 and "Timestep too small" in log.read_text(errors="replace"):
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 and "Timestep too small; initial timepoint" in text:
+            raise OperatingPointFailure(f"no operating point in {deck}")
+        if result.returncode != 0 and "Timestep too small" in text:
             raise TimestepFailure(f"timestep too small in {deck}")
         if result.returncode != 0 or not record.exists():
             raise TrimFailure(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")

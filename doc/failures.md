@@ -97,3 +97,15 @@ On the extracted core the quiescent bench gave 12.2, 8.1 and 6.0 nW at codes 7, 
 ## Long Schmitt inputs slowed ISTAGE
 
 A first Schmitt trigger had long inputs (0.3u/20u and 0.3u/4u) to bound the crowbar of a crawl. ISTAGE slews on roughly twice the pair's difference current (about 70 pA at 10 mV of overdrive), and their 14 um2 of thick gate oxide halved its slew rate (1.35 against 2.6 V/ms on the same step), so the delay at typical rose to 551 us on the extracted core. Inputs of 0.3u/0.6u have a twentieth of that gate area, and the delay came back to 267 and 293 us (rising and falling).
+
+## Delay over its limit on the extracted core
+
+The comparator met 117 us on the schematic, but with its drawn netlist the delay bench gave 267 and 293 us (rising and falling) at typical. At 10 mV of overdrive ISTAGE slews about 0.6 V on the stage's share of the pair's difference current, and the drawing had put 6.3 fF between the ISTAGE and OUT tracks. That capacitance returns ISTAGE's swing into OUT, where it is subtracted from the current that the stage copies mirror, so it counts once for each copy. A one-off run that deleted it from the extraction gave 187 and 209 us. The fix had three parts: a VSS track between OUT and ISTAGE and stage copies of 2u/1u instead of 4u/2u (194 and 217 us), four copies against 1 nA instead of two against 0.5 nA (176 and 192 us, 192 and 206 us at fast_hot), and a drawing in which the stage copies share one OUT riser on the far side of their ISTAGE drains, ISTAGE stays below the track band, and the bias mirror's ISTAGE track runs beside IBIAS rather than ITAIL and ICAS. ISTAGE then carries 6.0 fF of wiring in the comparator and 4.4 fF in the bias mirror, 0.37 fF of it to OUT, and the delay bench gave 113 and 121 us at typical, 111 and 116 us at slow_cold and 123 and 132 us at fast_hot (extracted core).
+
+## Harvest bench stops at a decision at slow_cold
+
+With the input wells' junction model on VDIV, the slow_cold harvest run stopped at 136 ms with "timestep too small" at a falling decision, with the trouble reported in that junction's model. The same run without the junction passed that point, and the run with it at reltol 1e-6 finished with 38 cycles in about 7 minutes. The harvest deck sets reltol 1e-6 in its control block.
+
+## Planted hysteresis fault not seen by the extracted comparator
+
+The planted fault that swaps the hysteresis switches' decision patched only cells/comparator.spice. Once the benches simulated the drawn comparator from its extraction, the patched schematic no longer reached any bench, and the fault run gave 27.9, 24.9 and 24.7 mV of hysteresis, so it was not caught. A designer's slip of this kind sits in both views, so the patch now changes the device table of layout/comparator_cell.py as well, and the fault rebuilds the layout. On that build the hysteresis bench at typical gave -0.003 mV after about 11 minutes.
