@@ -100,19 +100,19 @@ check: tables test merged layout
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # WHOLE MACRO AT TYPICAL
-run: logic
+run: logic merged layout
 	signoff sim $(CONFIG) ramp --corner typical
 	signoff sim $(CONFIG) harvest --corner typical
 
 # OUTSIDE CI
 # Ramp with VSTORE precharged low, mid and above the falling threshold (storage full).
-vstore-sweep: logic
+vstore-sweep: logic merged layout
 	signoff sim $(CONFIG) ramp --corner typical --at vstore_start=0,1.5,2.9
 
 # Shortest bench of each block at the crossings of benches/crossings.toml, one run at a time.
 CROSSINGS := ss_hot ff_cold ff_hot_low ff_passives_wcs ss_passives_bcs
 CROSSING_BENCHES := doubler_dc divider hysteresis injection lshift hswitch
-crossings: logic
+crossings: logic merged layout
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner | grep -E '^(row|[a-z_]+ [a-z_]+:)' || exit 1; \
 	done; done

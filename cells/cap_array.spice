@@ -9,7 +9,7 @@
 
 * DIVIDER
 XCTOP VDIV VTOP cap_cmim w=473.045u l=3.7546u   $ CTOP, 32 units
-XCBOT VDIV VSS cap_cmim w=1113.762u l=3.7375u   $ CBOT, 75 units, nominal die at 3.0 V at code 8 with the drawn wiring
+XCBOT VDIV VSS cap_cmim w=1143.563u l=3.7372u   $ CBOT, 77 units, mismatch samples centred on code 8 with the drawn wiring
 
 * TRIM
 XC0 VDIV TB0 cap_cmim w=7.45u l=7.45u           $ 1 unit

@@ -10,7 +10,7 @@ from shapes import box, layer_boxes, port, read_unit, snap, via
 
 # ARRAY COUNTS
 CTOP = 32
-CBOT = 75
+CBOT = 77
 TRIM = (1, 2, 4, 8)                # TB0 to TB3
 CX = 1
 CY = 3

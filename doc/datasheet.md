@@ -64,11 +64,29 @@ The sequencer steps one CLK period at a time:
 | CLEAR | off | on | RELEASE (reset enters here) |
 | RELEASE | off | off | IDLE |
 
-The comparator runs throughout. While VDIV is grounded in CLEAR, TRIP is low and the harvest switch is open. The harvest switch limits the current out of VMEMS, so VMEMS (1 nF) falls slowly enough for the comparator to reopen the switch near the falling threshold (about 2.88 V, from bench hysteresis, schematic).
+The comparator runs throughout. CLEAR grounds VDIV and the gate tap VG together, and while they are grounded TRIP is low and the harvest switch is open. The harvest switch limits the current out of VMEMS, so VMEMS (1 nF) falls slowly enough for the comparator to reopen the switch near the falling threshold (about 2.88 V, from bench hysteresis, schematic).
 
 With VSTORE at or above the falling threshold the switch stays closed, which is the storage-full state. The load must keep VSTORE below it. With VSTORE above VMEMS, charge flows back through the switch's drain-to-well diode, a small loss that breaks no row.
 
 Production trim ramps VMEMS at codes 8 and 12, reads the trip point from TRIP, and picks the code nearest 3.0 V from the step between the two (trim/, run by the trim_mc and trip benches).
+
+## Layout
+
+The sensing core is drawn by `layout/sense_core.py` (gdstk), which places the kit's PCells one device at a time and wires them by hand. Each cell has its ports labelled on metal, and `signoff/sense_core.toml` checks it with the kit's KLayout DRC deck, Magic extraction and Netgen LVS.
+
+| cell | size | content |
+|---|---|---|
+| cap_array | 187.9 x 112.5 um | 128 active units (8 x 16) at a 9.65 um pitch inside a ring of 52 dummy units. Every group of two or more units is common-centroid, CX and the TB0 unit sit at the centre. VDIV stays on TopMetal1, the trim and tap plates reach their pins on Metal4 tracks in a central channel. |
+| bias_mirror | 58.3 x 52.0 um | one row of 16 units in a shared n-well, interdigitated so that reference, tail and stage share a centroid, a dummy at each end, the 2u/44u hysteresis source beside the row |
+| comparator | 263.0 x 33.7 um | the two input devices mirror-symmetric, each alone in its n-well (0.92 x 12.13 um, tap at the outer end); the load pair split in halves and placed ABBA between dummies, the replica stack beside it; thick-oxide devices under one ThickGateOx region; ISTAGE kept below the track band and away from OUT |
+
+![cap_array](cap_array.png)
+
+![bias_mirror](bias_mirror.png)
+
+![comparator](comparator.png)
+
+The extracted array is simulated from `build/merged/cap_array.spice`, in which the parallel units of each plate pair are one cap_cmim with their summed area and perimeter. The kit's cap_cmim carries a 55 mOhm series resistor in each unit, and 142 of them on the floating VDIV made the 100 ms hold drift by tens of mV in ngspice. The two input wells' junctions to the substrate are added to every bench from their drawn size (`cells/input_wells.spice`, the kit's ddnwpsub model), because the extraction carries no such device. At ff and 70 C they leak about 0.3 pA from VDIV and add about 15 fF.
 
 ## Results
 
@@ -109,18 +127,22 @@ The quiescent figure is the worst of codes 7, 8 and 9 with VMEMS and VSTORE both
 
 `make vstore-sweep` ran the ramp at typical (schematic) with VSTORE precharged to 0, 1.5 and 2.9 V. It gave 3, 3 and 1 harvest cycles. At 2.9 V VSTORE is above the falling threshold, so the switch closes once and stays closed, the storage-full state.
 
-`make crossings` ran the shortest benches at the crossings of supply and temperature (schematic):
+`make crossings` ran the shortest bench of each block once at the crossings of `benches/crossings.toml`: ss at 1.08 V and 70 C (ss_hot), ff at 1.32 V and 0 C (ff_cold), ff at 1.08 V and 70 C (ff_hot_low), ff at 70 C with worst-case passives (ff_passives_wcs) and ss at 0 C with best-case passives (ss_passives_bcs). The sensing core was simulated from its extraction, before the last change to the drawing of ISTAGE; the other blocks from the schematic.
 
-| bench | crossing | result |
-|---|---|---|
-| hysteresis | ss, 1.08 V, 70 C | 34.2 mV, thresholds +15.7 and -18.5 mV |
-| hysteresis | ff, 1.08 V, 0 C | 28.9 mV, thresholds +12.6 and -16.3 mV |
-| hysteresis | ff, 1.08 V, 70 C | 33.3 mV, thresholds +10.8 and -22.5 mV |
-| injection | ff, 70 C, 1.08 and 1.32 V | 0.68 pA, forward bias 193 and 195 mV |
-| lshift | ss, 1.08 V, 70 C | static 0.06 pA, crossover peak 0.28 uA, 1.39 pC an edge |
-| lshift | ff, 1.08 V, 70 C | static 1.04 pA, crossover peak 0.39 uA, 1.42 pC an edge |
+| bench | ss_hot | ff_cold | ff_hot_low | ff_passives_wcs | ss_passives_bcs |
+|---|---|---|---|---|---|
+| doubler_dc, reverse (pA) | 9.0 | 36.2 | 193.9 | 193.9 | 0.04 |
+| doubler_dc, forward (mV) | 312 | 316 | 240 | 240 | 389.6 |
+| divider, trim step (mV) | 24.65 | 24.57 | 24.57 | 24.65 | 24.57 |
+| divider, hold_step (mV) | 0.23 | 0.37 | 0.38 | 0.13 | 0.39 |
+| hysteresis (mV) | 29.1 | 23.6 | 28.5 | 29.0 | 25.3 |
+| injection (pA) | 0.44 | 0.007 | 0.57 | 0.57 | 0.002 |
+| injection, forward bias (mV) | 286 | 233 | 190 | 191 | 332 |
+| lshift, static draw from VMEMS (pA) | 0.06 | 0.29 | 1.04 | 1.04 | 0.01 |
+| lshift, crossover peak (nA) | 279 | 767 | 392 | 690 | 277 |
+| hswitch, on resistance (MOhm) | 3.84 | 2.76 | 3.51 | 3.51 | 3.02 |
 
-Passive corners against transistor corners were not run (pending).
+The doubler misses its own rows at the ff crossings and at ss_passives_bcs, as it does at the corners (out of reach, see the pending list). The forward bias of the input pair during CLEAR, with VDIV and VG grounded, is 286 mV at ss and 70 C against the 200 mV that the specification sets at 70 C, and stands in `signoff/pending`. In the 100 ms holds of the same run it is 148 mV. At 0 C (ff_cold, ss_passives_bcs) the specification sets no bound, and the injection there is below 0.01 pA. The divider's step and hold figures come from a run with 77 CBOT units, before the array was re-centred on its extraction.
 
 ## MEMS harvester model
 

@@ -84,7 +84,7 @@ Two of 20 trim_mc samples stopped before the first time point ("Transient op fai
 
 ## Trim codes centred at 6 after extraction
 
-With the drawn array the 20 trim_mc samples chose codes 4 to 10, centred near 6 instead of 8. The extraction puts 212 fF of wiring on VDIV (121 fF of it to VSS), about 2.5 units that the schematic did not have. CBOT went from 77 to 75 units.
+With the drawn array the 20 trim_mc samples chose codes 4 to 10, centred near 6 instead of 8. The extraction puts 212 fF of wiring on VDIV (121 fF of it to VSS), about 2.5 units that the schematic did not have. CBOT went from 77 to 75 units. The four-copy second stage of 2u/1u thick-oxide devices then moved the whole distribution the other way: in the CI run the 20 samples chose codes 6 to 15, centred near 10, and the offset before trim spanned -231 to +131 mV at 3 sigma, outside the -200 mV end of the trim range. The copies sit at the switching level of ISTAGE, about 0.3 V more drain voltage than the diode they copy, so they carry a little more than four times IOUT and the stage trips early. CBOT went back to 77 units to centre the codes on 8.
 
 ## Gate tap ratio and trim step moved by the array's tracks
 
