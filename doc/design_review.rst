@@ -16,7 +16,7 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
      - Doubler diodes with the n-well on the anode conduct backwards through the drain-to-well junction past about 0.5 V of reverse voltage, so the doubler has no gain.
      - blocks harvest_cycles
      - Every diode's n-well is tied to its own cathode (gate-drain node).
-     - Rows ``doubler_reverse`` (at most 30 pA at 3.3 V, fast_hot) and ``doubler_forward`` (at most 350 mV at 200 nA, slow_cold) of bench ``doubler_dc``. Both are missed (193.9 pA, 389.6 mV, schematic, CI run) and pending, after five diode sizes. Row ``doubler_gain`` of bench ``doubler_pump``: the doubler on the MEMS model pumps VMEMS from 1.5 V through 3.0 V in 181 to 224 ms (schematic, CI run), and bench ``harvest`` harvests at every corner.
+     - Rows ``doubler_reverse`` (at most 30 pA at 3.3 V, fast_hot) and ``doubler_forward`` (at most 350 mV at 200 nA, slow_cold) of bench ``doubler_dc``. Both are missed (193.9 pA, 389.6 mV, schematic, CI run) and pending, out of reach after five diode sizes whose records are in ``doc/records``. Row ``doubler_gain`` of bench ``doubler_pump``: the doubler on the MEMS model pumps VMEMS from 1.5 V through 3.0 V in 181 to 224 ms (schematic, CI run), and bench ``harvest`` harvests at every corner.
    * - R2
      - A REFRESH held for four cycles needed six CLK edges, so a CLK stopped four edges after REFRESH rose left the sequencer in CLEAR with VDIV grounded.
      - blocks every function row
@@ -46,7 +46,7 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
      - gm/gmb is 6 to 10 in this kit, so 10 mV of overdrive gives only 30 to 45 pA, offset grows to about 10 mV sigma at VDIV and noise to 250 to 400 uV rms.
      - risks delay, offset, input_noise
      - First stage loaded by at most 20 fF; input devices sized for 3 sigma inside half the trim range; noise reported, not designed around.
-     - Rows ``delay``, ``offset_before_trim``, ``trip_mismatch`` and ``input_noise``, gm/ID and gmb/ID tables from ``make tables``. The tables (ngspice sweeps of the kit's devices, ``make tables``) give n - 1 of 0.18 to 0.23 for sg13_lv_pmos near zero bias. Delay and noise are missed and reported.
+     - Rows ``delay``, ``offset_before_trim``, ``trip_mismatch`` and ``input_noise``, gm/ID and gmb/ID tables from ``make tables``. The tables (ngspice sweeps of the kit's devices, ``make tables``) give n - 1 of 0.18 to 0.23 for sg13_lv_pmos near zero bias. Delay is met after revision A1 (row A1-2); the noise stretch row is missed and reported.
    * - R8
      - A free-running CLK adds about 23,000 edges to a 357 ms harvest run.
      - risks CI time

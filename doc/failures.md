@@ -42,7 +42,7 @@ Three of 20 mismatch samples stopped with "timestep too small" at the TRIP edge 
 
 In the trip bench at slow_cold, VDIV rose by 24 to 44 mV during the 100 ms hold, so in the refresh_2v85 case TRIP went high before the ramp began. The divider itself leaks 3 fA there (bench divider, from series meters). The drift changes sign and size with the maximum time step (+8.7 mV at 50 us, +1.4 mV at 10 us, -3.1 mV at 2 us, over 27 ms), and tolerances (reltol 1e-6, vntol 1e-9, abstol 1e-18) leave it unchanged. Its cause is the 55 mOhm series resistor inside each of the 142 cap_cmim units on VDIV. Each one adds a node with 18 S to VDIV, and the solution for the floating VDIV loses its last digits. With the same array built of ideal 84.4 fF capacitors, or of the kit's cmim_core capacitor without the resistor, the hold drifts by -0.01 mV, and with the resistor raised to 55 Ohm (a 4.6 ps time constant) by -0.17 mV. The error grows with the VDIV level, as a cancellation in the VDIV row of the matrix would. The first cut kept the kit's device in every bench, so its trip_corners figure at slow_cold carried this error.
 
-Fix: each plate pair of the array is one cap_cmim in the schematic, whose w and l give exactly the summed area and perimeter of its units, and the drawn array is simulated from a merged extraction (tools/merge_units.py) in which parallel units between the same two nets are one device, with every parasitic capacitor kept. LVS merges parallel units by area and perimeter in the same way. Bench divider now runs its 100 ms hold at a maximum step of 200 us and of 40 us (row hold_step). On the schematic array at slow_cold the two drifts differ by 0.08 mV. On the unmerged extraction of the drawn array a one-off run at slow_cold gave +6.99 mV and -1.15 mV at the two steps, and on the merged extraction 0.04 mV apart. The trip bench at slow_cold then gave +9.7 mV in place of -150.1 mV (CBOT 77, comparator before its output-stage change).
+Fix: each plate pair of the array is one cap_cmim in the schematic, whose w and l give exactly the summed area and perimeter of its units, and the drawn array is simulated from a merged extraction (tools/merge_units.py) in which parallel units between the same two nets are one device, with every parasitic capacitor kept. LVS merges parallel units by area and perimeter in the same way. Bench divider now runs its 100 ms hold at a maximum step of 200 us and of 40 us (row hold_step). On the schematic array at slow_cold the two drifts differ by 0.08 mV. What is left on the merged extraction is rounding noise near 1 mV through the seven series resistors still on VDIV: with 75 CBOT units the slow_cold drift was -0.27, -1.37, +0.41 and -0.32 mV at maximum steps of 200, 40, 8 and 1000 us (a change of 1.10 mV, over the row's 1 mV, and unchanged at reltol 1e-6), and with 77 units the change was 0.45 mV. On the unmerged extraction of the drawn array a one-off run at slow_cold gave +6.99 mV and -1.15 mV at the two steps, and on the merged extraction 0.04 mV apart. The trip bench at slow_cold then gave +9.7 mV in place of -150.1 mV (CBOT 77, comparator before its output-stage change).
 
 ## Delay five times over its limit
 
