@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (henmark-trip architecture) was reviewed before any circuit existed by reviewers who had only the requirements and the architecture. They worked concrete cases through it by hand and reported faults they could show. A second reading added four cases (S1 to S4), each then run on the circuit where it is built. Revision A1 of the architecture (comparator headroom and delay) was reviewed in the same way before it was built, with rows A1-1 to A1-3. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Figures in the failing cases are the reviewers' hand estimates, and figures under "covered by" come from the schematic in the CI run unless a row says otherwise. Tests named as rows run in CI through ``signoff run signoff/henmark_trip.toml`` and fail it when their bound is missed, unless the row stands in ``signoff/pending``, as both doubler rows of R1 do.
+The architecture (henmark-trip architecture) was reviewed before any circuit existed by reviewers who had only the requirements and the architecture. They worked concrete cases through it by hand and reported faults they could show. A second reading added four cases (S1 to S4), each then run on the circuit where it is built. Revision A1 of the architecture (comparator headroom and delay) was reviewed in the same way before it was built, with rows A1-1 to A1-3. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Figures in the failing cases are the reviewers' hand estimates, and figures under "covered by" come from the CI run unless a row says otherwise, with the sensing core extracted where a bench holds it. Tests named as rows run in CI through ``signoff run signoff/henmark_trip.toml`` and fail it when their bound is missed, unless the row stands in ``signoff/pending``, as both doubler rows of R1 do.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
      - The pair's common source follows the lower well by only n - 1 (0.10 to 0.15) of its drop, so a gate bias set for the trip point forward-biases the VDIV well far below it and injects tens of pA into VDIV.
      - blocks trip_corners
      - The first cut took the pair's gates to VSS, so the common source sat at the pair's VSG for every VDIV from 0 to 0.95 V. Revision A1 puts them on a capacitive tap of VDIV (VG about VDIV/4, reset with VDIV), which keeps that bias with VDIV grounded and adds about 0.16 V of headroom at the trip point (rows A1-1 and A1-3).
-     - Row ``injection`` of bench ``injection`` at fast_hot and typical (at most 1 pA for VDIV at or above 0.25 V, averaged over each 10 mV of a 0.1 V/s ramp) and row ``forward_bias`` (at most 200 mV at fast_hot); bench ``trip`` cases ``refresh_2v0`` and ``refresh_1v5``.
+     - Row ``injection`` of bench ``injection`` at fast_hot and typical (at most 1 pA for VDIV at or above 0.25 V, averaged over 100 ms holds with a CLEAR before each) and row ``forward_bias`` (at most 200 mV at fast_hot); bench ``trip`` cases ``refresh_2v0`` and ``refresh_1v5``.
    * - R4
      - A 10 kOhm harvest switch dumps VMEMS into 33 nF in microseconds, long before the comparator can reopen it.
      - blocks harvest_cycles
@@ -66,12 +66,12 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
      - Hysteresis is judged on nominal devices only; a cross-coupled load near a ratio of 1.09 gives a hysteresis whose sigma is about twice the load's offset sigma, so some dies have none.
      - risks hysteresis
      - Hysteresis comes from a switched current (IHYST, about 57 pA) steered by the decision, not from a load ratio, and both thresholds are measured on every mismatch sample.
-     - Row ``hysteresis_mismatch`` (20 to 60 mV on each of 20 samples) of bench ``trim_mc``: 29.1 to 30.4 mV (schematic, CI run).
+     - Row ``hysteresis_mismatch`` (20 to 60 mV on each of 20 samples) of bench ``trim_mc``: 24.3 to 25.6 mV (CI run, sensing core extracted).
    * - S3
      - The doubler's ground diode D1 pulls its cathode and n-well about 0.35 V below the substrate in every series phase, and the injected electrons can be collected by the comparator's input well on floating VDIV. ngspice has no path between separate devices.
      - risks trip_corners
      - D1 is placed away from the sensing core inside an n-well collector ring tied to VMEMS and substrate ties; the P1 and P2 pin ranges include their negative swings.
-     - Not built yet: the doubler layout and the budget of the collected current (pending ``doubler_layout``). The datasheet gives P2 down to -0.4 V and P1 down to -3.5 V, from the harvest bench.
+     - Not built yet: the doubler layout and the budget of the collected current (pending ``doubler_layout``). The datasheet gives P2 down to -0.4 V and P1 down to -3.6 V, from the harvest bench.
    * - S4
      - Power and delay are judged on the schematic, although the requirements judge them with the sensing core extracted; 10 fF of wiring on the first stage's output adds about 50 us.
      - risks quiescent_power, delay

@@ -35,7 +35,7 @@ The first level shifter was a latch current-starved from switched bias banks. It
 |---|---|---|---|
 | VDD, VSS | supply | 1.2 V | 1.08 to 1.32 V |
 | VMEMS | inout | 0 to 3.3 V | doubler high node, watched and harvested |
-| P1 | inout | -3.5 to 0.4 V | doubler node to the MEMS electrode |
+| P1 | inout | -3.6 to 0.4 V | doubler node to the MEMS electrode |
 | P2 | inout | -0.4 to 3.5 V | doubler node to the doubler capacitors |
 | VSTORE | inout | 0 to 3.3 V | storage capacitor, 33 nF off chip, with its load |
 | VREF | in | 0.8 V | set point reference, D x VREF = 3.0 V |
@@ -46,7 +46,7 @@ The first level shifter was a latch current-starved from switched bias banks. It
 | RST_N | in | 1.2 V CMOS | asynchronous reset, active low |
 | TRIP | out | 1.2 V CMOS | comparator decision, for production trim and status |
 
-The P1 and P2 ranges are those printed by the harvest bench at the three corners (schematic), rounded outwards. P2 rises one diode drop above VMEMS while the doubler delivers charge. P2 and the n-well of the doubler's ground diode go up to 0.4 V below the substrate in every series phase, so that diode needs its own substrate ties and an n-well collector ring away from the sensing core.
+The P1 and P2 ranges are those printed by the harvest bench at the three corners (CI run, sensing core extracted), rounded outwards. P2 rises one diode drop above VMEMS while the doubler delivers charge. P2 and the n-well of the doubler's ground diode go up to 0.4 V below the substrate in every series phase, so that diode needs its own substrate ties and an n-well collector ring away from the sensing core.
 
 CLK and REFRESH must follow two rules, and CLK may be stopped at any other time:
 
@@ -90,42 +90,61 @@ The extracted array is simulated from `build/merged/cap_array.spice`, in which t
 
 ## Results
 
-The figures come from the schematic (junction areas and estimated wire loads, no extracted layout) in the CI run of `make check`, that is `signoff run signoff/henmark_trip.toml`, which printed SIGNOFF OPEN with every failure on the pending list. Nothing comes from the model, which is not built yet. Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
+All figures come from the CI run of `make check`, that is `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN, every failure on the pending list) and on `signoff/sense_core.toml` (SIGNOFF PASS). "Extracted core" means that comparator, bias_mirror and cap_array were simulated from their extraction (the array merged) and the other blocks from their schematic with estimated wire loads; "schematic" means that the bench holds no drawn block; "layout" marks the drawn core's own rows. Nothing comes from the model, which is not built yet. Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
 
-| row | bench | limit | typical | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|---|
-| function_typical | ramp | at least 1 cycle | 3 | | | met |
-| function_corners | ramp | at least 1 cycle | 3 | 3 | 3 | met |
-| harvest_cycles | harvest | at least 3 cycles in 20 periods | 36 | 34 | 37 | met |
-| startup | startup | at most 1000 us | 282.3 | 289.1 | 243.8 | met |
-| quiescent_power | quiescent | at most 8 nW | 6.61 | | | met on the schematic, extracted core pending |
-| quiescent_power_stretch | quiescent | at most 5 nW (stretch) | 6.61 | | | missed |
-| offset_before_trim | trim_mc | 3 sigma, reported (stretch) | -121.2 to +144.3 mV | | | reported |
-| trip_mismatch | trim_mc | within 40 mV on 20 samples | -5.2 to +11.3 mV | | | met |
-| trip_corners | trip | within 120 mV | -25.7 mV | -150.1 mV | -100.7 mV | missed at slow_cold, pending |
-| hysteresis | hysteresis | 20 to 60 mV | 30.9 | 29.6 | 34.4 | met |
-| delay | delay | at most 200 us | 928 | 1125 | 315 | missed, pending |
-| input_noise | noise | at most 300 uV rms (stretch) | 483 | 460 | 501 | missed |
-| model_trip | model | within 15 mV | | | | not built, pending |
-| logic_bench | logic_bench | 0 failures | 0 | | | met |
-| logic_reset | logic_bench | 0 unknown outputs | 0 | | | met |
-| logic_route, logic_setup, logic_hold | logic_flow | 0 violations, slack at least 0 | | | | not built, pending |
-| doubler_reverse | doubler_dc | at most 30 pA | | 0.04 pA | 193.9 pA | missed, pending |
-| doubler_forward | doubler_dc | at most 350 mV at 200 nA | | 389.6 mV | 239.8 mV | missed, pending |
-| doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 206.6 ms | 224.0 ms | 180.7 ms | met |
-| injection | injection | at most 1 pA | 0.008 | | 0.675 | met |
-| forward_bias | injection | at most 200 mV | | | 195.4 | met |
-| hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 29.1 to 30.4 mV | | | met |
-| switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | met |
-| shifter_static | lshift | at most 30 pA | 0.035 | 0.011 | 1.04 | met |
+| row | bench | limit | typical | slow_cold | fast_hot | netlist | status |
+|---|---|---|---|---|---|---|---|
+| function_typical | ramp | at least 1 cycle | 4.00 |  |  | extracted core | met |
+| function_corners | ramp | at least 1 cycle | 4.00 | 4.00 | 3.00 | extracted core | met |
+| harvest_cycles | harvest | at least 3 cycles in 20 periods | 40.0 | 40.0 | 40.0 | extracted core | met |
+| startup | startup | at most 1000 us | 258 | 279 | 252 | extracted core | met |
+| quiescent_power | quiescent | at most 8 nW | 7.32 |  |  | extracted core | met |
+| quiescent_power_stretch | quiescent | at most 5 nW (stretch) | 7.32 |  |  | extracted core | missed |
+| offset_before_trim | trim_mc | 3 sigma in mV at VMEMS, reported (stretch) | -183 to 184 |  |  | extracted core | reported |
+| trip_mismatch | trim_mc | within 40 mV on 20 samples | -10.2 to 11.4 |  |  | extracted core | met |
+| trip_corners | trip | within 120 mV | 4.11 | 12.0 | 67.6 | extracted core | met |
+| hysteresis | hysteresis | 20 to 60 mV | 24.9 | 24.7 | 28.0 | extracted core | met |
+| delay | delay | at most 200 us | 121 | 116 | 132 | extracted core | met |
+| input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 463 | 435 | 502 | extracted core | missed |
+| model_trip | model | within 15 mV |  |  |  |  | not built, pending |
+| logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | met |
+| logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | met |
+| logic_route, logic_setup, logic_hold | logic_flow | 0 violations, slack at least 0 |  |  |  |  | not built, pending |
+| doubler_reverse | doubler_dc | at most 30 pA |  | 0.0356 | 194 | schematic | missed, out of reach |
+| doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 390 | 240 | schematic | missed, out of reach |
+| doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 181 | schematic | met |
+| hold_step | divider | at most 1 mV | 0.288 | 0.45 | 0.383 | extracted core | met |
+| injection | injection | at most 1 pA | 0.00737 |  | 0.564 | extracted core | met |
+| forward_bias | injection | at most 200 mV |  |  | 191 | extracted core | met |
+| hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 24.3 to 25.6 |  |  | extracted core | met |
+| switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | schematic | met |
+| shifter_static | lshift | at most 30 pA | 0.019 to 0.0349 | 0.00681 to 0.0108 | 0.526 to 1.04 | schematic | met |
+| trim_lsb | array (sense_core) | 22.5 to 27.5 mV | 25.3 | 25.3 | 25.4 | layout | met |
+| tap_ratio | array (sense_core) | 0.22 to 0.30 | 0.262 | 0.261 | 0.263 | layout | met |
+| tail_current | mirror (sense_core) | 1.8 to 2.2 nA | 2.01 | 2.00 | 2.19 | layout | met |
+| comparator_hysteresis | comparator_alone (sense_core) | 20 to 60 mV | 30.0 | 28.1 | 33.3 | layout | met |
+| tie_distance | lub (sense_core) | at most 20 um | 12.0 |  |  | layout | met |
+| wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | met |
 
-The rows from doubler_reverse down are the project's own, from the design review. A CI run takes 240 to 275 s on eight cores. `signoff/pending` says why each open row is open.
+The quiescent figure is the worst of codes 7, 8 and 9 (6.81, 7.32 and 6.56 nW) with VMEMS and VSTORE both held at 3.0 V, averaged over one 100 ms period with one refresh in it. The synthesised sequencer's Liberty leakage is 1.43 nW of it (`make logic`, a sum of the Liberty figures of its gates), and the bias currents (IBIAS 0.5 nA, tail 2 nA, second stage 1 nA, cascode replica and output diode 0.25 nA each, hysteresis about 57 pA) take about 5.1 nW at 1.2 V.
 
-The quiescent figure is the worst of codes 7, 8 and 9 with VMEMS and VSTORE both held at 3.0 V, averaged over one 100 ms period with one refresh in it (bench quiescent in the CI run, schematic). At code 7, the worst, the macro draws 5.26 nA from VDD (6.31 nW) and 0.10 nA from VMEMS (0.31 nW). The synthesised sequencer's Liberty leakage is 1.43 nW of that (`make logic`, a sum of the Liberty figures of its gates).
+The offset before trim spans -183 to +184 mV at VMEMS (3 sigma about the mean of 20 samples), against a trim range of about +175 and -200 mV around code 8, so its upper end lies 9 mV beyond the range. All 20 samples trimmed to within 11.4 mV with codes inside the range.
+
+The delay bench also prints the headroom at the rising threshold from a transient operating point, 8 ms after a CLEAR. OUT rests within about 30 mV of its switching point on either side of a decision.
+
+| at the rising threshold, delay bench | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| VG (mV) | 232 | 232 | 242 |
+| common source (mV) | 569 | 633 | 495 |
+| input pair VDS, output side (mV) | 201 | 174 | 250 |
+| cascode VDS (mV) | 221 | 248 | 161 |
+| OUT low, switching point, high (mV) | 341, 362, 368 | 433, 453, 458 | 219, 239, 247 |
+
+The pair's thin-oxide gates tunnel 0.16 to 0.79 pA into VG. The tap has no DC path between CLEARs, so VG rises 67 to 123 mV above VDIV/4 over 80 ms (comparator schematic runs). The rise is common to both gates, so the thresholds do not move, and it reaches a floating VDIV through CX by about 1 percent. The injection bench's 100 ms holds include it.
 
 ## Runs outside CI
 
-`make vstore-sweep` ran the ramp at typical (schematic) with VSTORE precharged to 0, 1.5 and 2.9 V. It gave 3, 3 and 1 harvest cycles. At 2.9 V VSTORE is above the falling threshold, so the switch closes once and stays closed, the storage-full state.
+`make vstore-sweep` ran the ramp at typical (schematic, with the first cut's comparator) with VSTORE precharged to 0, 1.5 and 2.9 V. It gave 3, 3 and 1 harvest cycles. At 2.9 V VSTORE is above the falling threshold, so the switch closes once and stays closed, the storage-full state.
 
 `make crossings` ran the shortest bench of each block once at the crossings of `benches/crossings.toml`: ss at 1.08 V and 70 C (ss_hot), ff at 1.32 V and 0 C (ff_cold), ff at 1.08 V and 70 C (ff_hot_low), ff at 70 C with worst-case passives (ff_passives_wcs) and ss at 0 C with best-case passives (ss_passives_bcs). The sensing core was simulated from its extraction, before the last change to the drawing of ISTAGE; the other blocks from the schematic.
 

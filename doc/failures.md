@@ -32,7 +32,7 @@ The first transducer model drove its plate current as C dV/dt + V dC/dt, taking 
 
 ## Injection sweep lands on the comparator's balance point
 
-The DC sweep of VDIV found 1.08 pA at VDIV = 0.76 V at fast_hot, against 0.5 pA at its neighbours, because the operating point there sat on the comparator's unstable balance (the common source 40 mV off its value on either side). No input holds that point. VDIV is now ramped at 0.1 V/s and the current is averaged over each 10 mV (100 ms, one refresh period), so the decision's kickback counts as the charge it moves. The worst window is 0.69 pA at fast_hot.
+The DC sweep of VDIV found 1.08 pA at VDIV = 0.76 V at fast_hot, against 0.5 pA at its neighbours, because the operating point there sat on the comparator's unstable balance (the common source 40 mV off its value on either side). No input holds that point. VDIV is now ramped at 0.1 V/s and the current is averaged over each 10 mV (100 ms, one refresh period), so the decision's kickback counts as the charge it moves. The worst window is 0.69 pA at fast_hot. With the gate tap of revision A1 the ramp gave way to 100 ms holds of VDIV with a CLEAR before each, because a tap that is never reset droops to VSS over a long ramp.
 
 ## Trim ramps stop at a TRIP edge on some samples
 
