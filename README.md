@@ -16,6 +16,10 @@ henmark-trip is a trimmed nanowatt harvest controller, a hard macro on IHP SG13G
 
 Every block is a hand-written SPICE subcircuit in `cells/` on the kit's devices, and the sequencer is SystemVerilog in `rtl/`, synthesised to sg13g2 cells and simulated as transistors in the whole-macro benches. The sensing core (comparator, bias_mirror and the divider's cap_array) is drawn by `layout/sense_core.py` with gdstk from the kit's PCells, checked by DRC and LVS, and every bench that holds those cells simulates their extraction. `doc/datasheet.md` describes the design, its ports and operation, `doc/design_review.rst` the review findings and what covers each, and `doc/failures.md` the design failures met on the way.
 
+The drawn comparator (input pair mirror-symmetric at the left, each device in its own n-well; load, thick-oxide stage and output logic to the right):
+
+![comparator layout](doc/comparator.png)
+
 ## Results
 
 All figures come from the CI run of `make check`, that is `signoff run` on `signoff/henmark_trip.toml` and on `signoff/sense_core.toml`, which printed SIGNOFF OPEN and SIGNOFF PASS. In the netlist column, "extracted core" means that the bench simulated comparator, bias_mirror and cap_array from their extraction (the array merged) and every other block from its schematic, "schematic" that it holds no drawn block, and "layout" a row of the drawn core's own configuration. Nothing comes from the model, which is not built yet. Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
