@@ -66,7 +66,7 @@ def rectangle(area, perimeter):
 
 def merge(text):
     """The netlist with parallel cap_cmim of the same orientation as one device each."""
-    output, groups, order = [], {}, []
+    output, groups = [], {}
     for number, line in logical_lines(text):
         words = line.split()
         if len(words) > 3 and words[0][:1].lower() == "x" and DEVICE in (word.lower() for word in words):
@@ -74,7 +74,6 @@ def merge(text):
             key = (plus, minus)
             if key not in groups:
                 groups[key] = [name, 0.0, 0.0, 0]
-                order.append(key)
                 output.append(key)
             groups[key][1] += area
             groups[key][2] += perimeter
@@ -83,7 +82,7 @@ def merge(text):
             raise NetlistError(f"line {number}: unreadable {DEVICE} line: {line!r}")
         else:
             output.append(line)
-    if not order:
+    if not groups:
         raise NetlistError(f"no {DEVICE} found")
 
     lines = []
@@ -96,7 +95,7 @@ def merge(text):
             lines.append(f"{name} {plus} {minus} {DEVICE} w={width * 1e6:.6f}u l={length * 1e6:.6f}u")
         else:
             lines.append(item)
-    return "\n".join(lines) + "\n", {key: groups[key][3] for key in order}
+    return "\n".join(lines) + "\n", {key: group[3] for key, group in groups.items()}
 
 
 def main(argv=None):
