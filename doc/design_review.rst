@@ -91,4 +91,4 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
      - The tap is reset only in CLEAR. Its reset switch leaks about 39 fA at fast_hot, so over a 9.5 s ramp VG droops to VSS and the injection bench would measure the first cut's gate bias, hiding about 0.06 V of forward bias at VDIV = 0.25 V.
      - risks the injection row
      - Every comparator bench carries the drawn array and its switches, with the real tap and a CLEAR. The injection sweep holds VDIV in 100 ms steps with a CLEAR between them and averages each hold.
-     - Row ``injection`` (at most 1 pA for VDIV from 0.25 to 0.95 V) at typical and fast_hot. The pair's gates tunnel 0.16 to 0.79 pA into VG, so VG rises 67 to 123 mV above VDIV/4 over 80 ms. That drift is common mode and reaches VDIV through CX by about 1 percent, and the stepped sweep includes it.
+     - Row ``injection`` (at most 1 pA for VDIV from 0.25 to 0.95 V) at typical and fast_hot. The pair's gates tunnel 0.16 to 0.79 pA into VG, so VG rises 67 to 123 mV above VDIV/4 over 80 ms (delay bench runs on the comparator schematic). That drift is common mode and reaches VDIV through CX by about 1 percent, and the stepped sweep includes it.

@@ -86,7 +86,7 @@ The sensing core is drawn by `layout/sense_core.py` (gdstk), which places the ki
 
 ![comparator](comparator.png)
 
-The extracted array is simulated from `build/merged/cap_array.spice`, in which the parallel units of each plate pair are one cap_cmim with their summed area and perimeter. The kit's cap_cmim carries a 55 mOhm series resistor in each unit, and 142 of them on the floating VDIV made the 100 ms hold drift by tens of mV in ngspice. The two input wells' junctions to the substrate are added to every bench from their drawn size (`cells/input_wells.spice`, the kit's ddnwpsub model), because the extraction carries no such device. At ff and 70 C they leak about 0.3 pA from VDIV and add about 15 fF.
+The extracted array is simulated from `build/merged/cap_array.spice`, in which the parallel units of each plate pair are one cap_cmim with their summed area and perimeter. The kit's cap_cmim carries a 55 mOhm series resistor in each unit, and 142 of them on the floating VDIV made the 100 ms hold drift by tens of mV in ngspice. The two input wells' junctions to the substrate are added to every bench from their drawn size (`cells/input_wells.spice`, the kit's ddnwpsub model), because the extraction carries no such device. At ff and 70 C they leak about 0.3 pA from VDIV and add about 15 fF (a one-off run of the kit's model alone at 0.8 V).
 
 ## Results
 
@@ -162,6 +162,8 @@ The pair's thin-oxide gates tunnel 0.16 to 0.79 pA into VG. The tap has no DC pa
 | hswitch, on resistance (MOhm) | 3.84 | 2.76 | 3.51 | 3.51 | 3.02 |
 
 The doubler misses its own rows at the ff crossings and at ss_passives_bcs, as it does at the corners (out of reach, see the pending list). The forward bias of the input pair during CLEAR, with VDIV and VG grounded, is 286 mV at ss and 70 C against the 200 mV that the specification sets at 70 C, and stands in `signoff/pending`. In the 100 ms holds of the same run it is 148 mV. At 0 C (ff_cold, ss_passives_bcs) the specification sets no bound, and the injection there is below 0.01 pA. The divider's step and hold figures come from a run with 77 CBOT units, before the array was re-centred on its extraction.
+
+The trip bench's 100 ms hold was rerun once outside CI with its maximum time step divided by five: the CI run's refresh_2v0 deck at slow_cold (sensing core extracted) drifted VDIV by +0.65 mV at a 50 us step and +0.23 mV at 10 us over the hold, referred to VMEMS, 0.42 mV apart. The divider bench does the same in every CI run (row hold_step).
 
 ## MEMS harvester model
 

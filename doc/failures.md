@@ -109,3 +109,11 @@ With the input wells' junction model on VDIV, the slow_cold harvest run stopped 
 ## Planted hysteresis fault not seen by the extracted comparator
 
 The planted fault that swaps the hysteresis switches' decision patched only cells/comparator.spice. Once the benches simulated the drawn comparator from its extraction, the patched schematic no longer reached any bench, and the fault run gave 27.9, 24.9 and 24.7 mV of hysteresis, so it was not caught. A designer's slip of this kind sits in both views, so the patch now changes the device table of layout/comparator_cell.py as well, and the fault rebuilds the layout. On that build the hysteresis bench at typical gave -0.003 mV after about 11 minutes.
+
+## Schmitt hysteresis lengthened the falling delay
+
+A second Schmitt trigger had 0.3u/1u inputs and 0.3u/20u feedback devices. Its own hysteresis at ISTAGE was about 130 mV, which ISTAGE had to cover on top of its swing, so the falling delay rose to 299 us at typical (extracted core). Feedback devices of 40 um cut that hysteresis to about 60 mV.
+
+## Drawing slips caught by DRC and LVS
+
+The first drawings had DRC errors that the kit's deck found: M4.b and M5.b in the array (a bus opening too close to a track, plate tabs too close to the plates below), M1.b at the inner corners of the bias mirror's tap ring, and NW.e1 around the tie in the comparator's thick-oxide PMOS well. Each was mended in the script. LVS found IHYST shorted to VDD in the comparator, where a track lengthened after the rows were assigned ran into the VDD track, so rows are now assigned on the drawn track lengths.
