@@ -30,6 +30,11 @@ vclear clear 0 pwl(0 {vdd} {clear_end} {vdd} {clear_end+100n} 0)
 sclear vg 0 clear 0 reset
 .model reset sw vt={vdd/2} vh=0.1 ron=10k roff=1e18
 
+* SAMPLE AND VTOP
+* SAMPLE rises at the release, and VTOP goes to 3 V (VMEMS at the set point), as when the series switch closes.
+vsample sample 0 pwl(0 0 {release} 0 {release+100n} {vdd})
+vtop vtop 0 pwl(0 0 {release} 0 {release+1u} 3)
+
 * VDIV TRIANGLE
 * At 0 V through CLEAR, then from span below VREF to span above it and back at slope mV/ms
 .param tedge={2*span/slope}
@@ -48,7 +53,7 @@ rx vdiv vg 3g
 ry vg 0 1g
 
 * DEVICE
-xcomp vdiv vg vref itail istage ihyst icas out trip vdd 0 comparator
+xcomp vdiv vg vref itail istage ihyst icas out trip sample vtop vdd 0 comparator
 ctrip trip 0 20f
 
 .control

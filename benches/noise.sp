@@ -16,6 +16,14 @@ vref vref 0 {vref}
 vclear clear_source 0 dc 0 pwl(0 {vdd} {clear_end} {vdd} {clear_end+logic_edge} 0)
 rclear clear_source clear 10k
 
+* SAMPLE AND VTOP
+* SAMPLE rises at the release as the sequencer enters IDLE, and the comparator's VTOP pin follows VMEMS once
+* the series switch has closed. The array's own VTOP stays grounded (below).
+vsample sample_source 0 dc {vdd} pwl(0 0 {release} 0 {release+logic_edge} {vdd})
+rsample sample_source sample 10k
+vtop top_source 0 dc {vmems} pwl(0 0 {release} 0 {release+1u} {vmems})
+rtop top_source vtop 10k
+
 * VDIV
 * At 0 V through CLEAR, then held at VREF, between the two thresholds, so the decision is settled and the
 * pair is near balance. The DC value serves the .noise operating point.
@@ -23,7 +31,7 @@ vdiv div_source 0 dc {vref} pwl(0 0 {release} 0 {release+50u} {vref}) ac 1
 rdiv div_source vdiv 100k
 
 * DIVIDER AND GATE TAP
-* VTOP is grounded so that the array loads VDIV as the divider does. The series switch is held off with
+* The array's VTOP is grounded so that the array loads VDIV as the divider does. The series switch is held off with
 * its gate at VMEMS, and the trim pins are low.
 xarray 0 vdiv vg tb0 tb1 tb2 tb3 0 cap_array
 xswitches vmems 0 vdiv vg tb0 tb1 tb2 tb3 vmems clear 0 0 0 0 0 divider_switches
@@ -38,7 +46,7 @@ rvg_hold vg_source vg 100meg
 
 * DEVICE
 xbias ibias itail istage ihyst icas out vdd 0 bias_mirror
-xcomp vdiv vg vref itail istage ihyst icas out trip vdd 0 comparator
+xcomp vdiv vg vref itail istage ihyst icas out trip sample vtop vdd 0 comparator
 xwells vdiv vref 0 input_wells
 ctrip trip 0 15f
 

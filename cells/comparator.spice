@@ -1,4 +1,4 @@
-.subckt comparator VDIV VG VREF ITAIL ISTAGE IHYST ICAS OUT TRIP VDD VSS
+.subckt comparator VDIV VG VREF ITAIL ISTAGE IHYST ICAS OUT TRIP SAMPLE VTOP VDD VSS
 
 * INPUT PAIR
 * Bulk-driven, gates on the tap VG, so the common source sits one VSG above VG. With VDIV and VG grounded
@@ -17,6 +17,18 @@ xb OUT VG ITAIL VREF sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.26u pd=
 * at the decision, so both are hv devices.
 xtolow MIRROR DECIDE IHYST VDD sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xtohigh OUT DECIDE IHYST VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* PARK
+* With VDIV grounded (OPEN to RELEASE, or VMEMS below about 0.6 V) the pair would hold the common source
+* one VSG above its well, 286 mV at ss and 70 C. PARK then steers the tail into the diode side, so the
+* common source sits at MIRROR (188 mV there), the load stays biased for the next sample, and the mirror
+* holds OUT low. PARK is asserted while SAMPLE is low or VTOP is below about 0.6 V. VTOP rises only once
+* the series switch has closed, so the pair leaves PARK after VDIV is back.
+xpark ITAIL PARK MIRROR VSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ 6 fA off at fast_hot
+xparkp1 PARK SAMPLE VDD VDD sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xparkp2 PARK VTOP VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ off hard with VTOP above VDD
+xparkn1 PARK VTOP PARKN VSS sg13_hv_nmos w=0.3u l=40u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ weak, for a VTOP threshold of 0.58 to 0.76 V
+xparkn2 PARKN SAMPLE VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * MIRROR LOAD
 * The diode side keeps W/L of 1/300. A denser diode would lift the common source with VDIV grounded and
@@ -45,16 +57,18 @@ xrl4 RL3 RLOAD VSS VSS sg13_lv_nmos w=0.5u l=150u ng=1 as=0.17p ad=0.17p ps=1.68
 * IOUT (0.25 nA) keeps this diode conducting across a decision, so OUT moves by tens of mV and the
 * first stage hands its difference current on instead of slewing OUT. Thick oxide puts OUT
 * between the cascode's and the pair's saturation limits.
-xdout OUT OUT VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdout OUT OUT VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SECOND STAGE
 * Four copies of the output diode against 1 nA, so the stage trips when the diode carries IOUT, at the
 * pair's balance, and ISTAGE slews on four times the pair's difference current. The copies' gate-to-drain
-* capacitance feeds ISTAGE's swing back into OUT as Miller current, so each copy is small (2u/1u, not 4u/2u).
-xs1 ISTAGE OUT VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2 ISTAGE OUT VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs3 ISTAGE OUT VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs4 ISTAGE OUT VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* capacitance feeds ISTAGE's swing back into OUT as Miller current, so W stays at 2 um. L of 4 um rather
+* than 1 um cuts the offset spread by a fifth (the copies' mismatch and their drain-voltage error) and
+* costs about 25 us of delay.
+xs1 ISTAGE OUT VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2 ISTAGE OUT VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs3 ISTAGE OUT VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs4 ISTAGE OUT VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * FIRST INVERTER
 * ISTAGE rests tens of mV from a rail when the die sits just past a threshold, and on a small overdrive it

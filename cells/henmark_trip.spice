@@ -12,7 +12,7 @@ xarray VTOP VDIV VG TB0 TB1 TB2 TB3 VSS cap_array
 
 * SENSING CORE
 xbias IBIAS ITAIL ISTAGE IHYST ICAS OUT VDD VSS bias_mirror
-xcomp VDIV VG VREF ITAIL ISTAGE IHYST ICAS OUT TRIP VDD VSS comparator
+xcomp VDIV VG VREF ITAIL ISTAGE IHYST ICAS OUT TRIP SAMPLE VTOP VDD VSS comparator
 xwells VDIV VREF VSS input_wells
 
 * SEQUENCER

@@ -11,6 +11,11 @@ DEVICES = (
     ("xb", "pmos", 0.3, 10, 1, "OUT", "VG", "ITAIL", "VREF"),
     ("xtolow", "pmosHV", 0.3, 0.5, 1, "MIRROR", "DECIDE", "IHYST", "VDD"),
     ("xtohigh", "nmosHV", 0.3, 0.45, 1, "OUT", "DECIDE", "IHYST", "VSS"),
+    ("xpark", "nmosHV", 0.3, 1, 1, "ITAIL", "PARK", "MIRROR", "VSS"),
+    ("xparkp1", "pmosHV", 0.3, 0.5, 1, "PARK", "SAMPLE", "VDD", "VDD"),
+    ("xparkp2", "pmosHV", 0.3, 2, 1, "PARK", "VTOP", "VDD", "VDD"),
+    ("xparkn1", "nmosHV", 0.3, 40, 1, "PARK", "VTOP", "PARKN", "VSS"),
+    ("xparkn2", "nmosHV", 0.3, 0.5, 1, "PARKN", "SAMPLE", "VSS", "VSS"),
     ("xlm", "nmos", 0.5, 150, 2, "MIRROR", "MIRROR", "VSS", "VSS"),
     ("xlo", "nmos", 0.5, 150, 2, "CASC", "MIRROR", "VSS", "VSS"),
     ("xcasc", "nmos", 0.5, 10, 1, "OUT", "ICAS", "CASC", "VSS"),
@@ -22,11 +27,11 @@ DEVICES = (
     ("xrl2", "nmos", 0.5, 150, 2, "RL1", "RLOAD", "RL2", "VSS"),
     ("xrl3", "nmos", 0.5, 150, 2, "RL2", "RLOAD", "RL3", "VSS"),
     ("xrl4", "nmos", 0.5, 150, 2, "RL3", "RLOAD", "VSS", "VSS"),
-    ("xdout", "nmosHV", 2, 1, 1, "OUT", "OUT", "VSS", "VSS"),
-    ("xs1", "nmosHV", 2, 1, 1, "ISTAGE", "OUT", "VSS", "VSS"),
-    ("xs2", "nmosHV", 2, 1, 1, "ISTAGE", "OUT", "VSS", "VSS"),
-    ("xs3", "nmosHV", 2, 1, 1, "ISTAGE", "OUT", "VSS", "VSS"),
-    ("xs4", "nmosHV", 2, 1, 1, "ISTAGE", "OUT", "VSS", "VSS"),
+    ("xdout", "nmosHV", 2, 4, 1, "OUT", "OUT", "VSS", "VSS"),
+    ("xs1", "nmosHV", 2, 4, 1, "ISTAGE", "OUT", "VSS", "VSS"),
+    ("xs2", "nmosHV", 2, 4, 1, "ISTAGE", "OUT", "VSS", "VSS"),
+    ("xs3", "nmosHV", 2, 4, 1, "ISTAGE", "OUT", "VSS", "VSS"),
+    ("xs4", "nmosHV", 2, 4, 1, "ISTAGE", "OUT", "VSS", "VSS"),
     ("xsn1", "nmosHV", 0.3, 0.6, 1, "SINK", "ISTAGE", "VSS", "VSS"),
     ("xsn2", "nmosHV", 0.3, 0.6, 1, "DECIDE", "ISTAGE", "SINK", "VSS"),
     ("xsp1", "pmosHV", 0.3, 0.6, 1, "SOURCE", "ISTAGE", "VDD", "VDD"),
@@ -38,7 +43,7 @@ DEVICES = (
     ("xdrvp", "pmos", 0.5, 0.13, 1, "TRIP", "DECIDEB", "VDD", "VDD"),
     ("xdrvn", "nmos", 0.3, 0.13, 1, "TRIP", "DECIDEB", "VSS", "VSS"),
 )
-PORTS = ("VDIV", "VG", "VREF", "ITAIL", "ISTAGE", "IHYST", "ICAS", "OUT", "TRIP", "VDD", "VSS")
+PORTS = ("VDIV", "VG", "VREF", "ITAIL", "ISTAGE", "IHYST", "ICAS", "OUT", "TRIP", "SAMPLE", "VTOP", "VDD", "VSS")
 
 # FLOORPLAN
 # Columns from left to right, each listed from the bottom up. An instance split into parts is named with the
@@ -47,9 +52,9 @@ COLUMNS = (
     ("cascode", ("ptap", "xrc1", "xrc2", "xrc3", "xrc4", "xcasc", "ptap")),
     ("load", ("ptap", "dummy", "xlm.1", "xlo.1", "xlo.2", "xlm.2", "dummy",
               "xrl1.1", "xrl1.2", "xrl2.1", "xrl2.2", "xrl3.1", "xrl3.2", "xrl4.1", "xrl4.2", "dummy", "ptap")),
-    ("thick", ("ptap", "xs1", "xs2", "xdout", "xs3", "xs4", "xtohigh", "ptap", "xtolow", "ntap")),
-    ("trigger", ("ptap", "xfn", "xsn2", "xsn1", "ptap", "xsp1", "xsp2", "xfp", "ntap")),
-    ("logic", ("ptap", "xdrvn", "xdecn", "ntap", "xdecp", "xdrvp")),
+    ("thick", ("ptap", "xs1", "xs2", "xdout", "xs3", "xs4", "xtohigh", "xpark", "ptap", "xtolow", "ntap")),
+    ("trigger", ("ptap", "xparkn2", "xparkn1", "ptap", "xfn", "xsn2", "xsn1", "ptap", "xsp1", "xsp2", "xfp", "ntap")),
+    ("logic", ("xparkp2", "xparkp1", "ntap", "ptap", "xdrvn", "xdecn", "ntap", "xdecp", "xdrvp")),
 )
 DUMMY_OF = "xlm"
 PAIR_DRAINS = ("MIRROR", "OUT")

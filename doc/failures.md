@@ -117,3 +117,18 @@ A second Schmitt trigger had 0.3u/1u inputs and 0.3u/20u feedback devices. Its o
 ## Drawing slips caught by DRC and LVS
 
 The first drawings had DRC errors that the kit's deck found: M4.b and M5.b in the array (a bus opening too close to a track, plate tabs too close to the plates below), M1.b at the inner corners of the bias mirror's tap ring, and NW.e1 around the tie in the comparator's thick-oxide PMOS well. Each was mended in the script. LVS found IHYST shorted to VDD in the comparator, where a track lengthened after the rows were assigned ran into the VDD track, so rows are now assigned on the drawn track lengths.
+
+## Forward bias with VDIV grounded at ss and 70 C
+
+The injection bench at the crossing ss, 1.08 V, 70 C (sensing core extracted) gave 286 mV of source-to-well forward bias while CLEAR grounded VDIV and VG, against 0.2 V at 70 C. With its gate and well at 0 V the VDIV-side device carries the whole 2 nA tail, and its VSG at ss is 286 mV. No gate bias can go below 0 V, so the tail must leave the pair while VDIV is grounded.
+
+- First fix: an hv NMOS (xpark, 0.3u/1u) steers the tail into the load's diode side, gated by SGATE, the series switch's gate. The common source then sits at MIRROR, 188 mV at ss and 70 C (111 mV at fast_hot), and the mirror holds OUT low. A review of that change found two cases it missed. In IDLE with VMEMS below about 0.53 V, VDIV is near 0 V but SGATE is low, so the forward bias is 285 mV again (4.4 pA into VDIV). SGATE is only as high as VMEMS, so with VMEMS at 0.7 V the park let go and the forward bias was 272 mV through reset and RELEASE.
+- Fix: xpark's gate is now a thick-oxide NAND of SAMPLE and VTOP inside the comparator. The tail is parked while SAMPLE is low or VTOP is below 0.58 to 0.76 V (DC sweeps at the corners), which is VDIV of about 0.16 to 0.2 V. VTOP rises only once the series switch has closed, so the pair leaves the park after VDIV is back. The whole macro on the schematic (refresh bench outside CI, ss, 1.08 V, 70 C) gave 188 to 190 mV through reset, RELEASE and IDLE with VMEMS at 0.3 V, and 166 to 198 mV with VMEMS at 0.7 V. The injection bench now also holds VDIV at 0 to 0.2 V, with VTOP at D times VDIV, and reports the worst forward bias of those holds.
+
+## Offset spread beyond the trim range
+
+With the second stage of four 2u/1u copies the offset before trim spanned -183 to +184 mV at VMEMS (trim_mc, 3 sigma of 20 samples, CI run, sensing core extracted), and the trim range is about +175 and -200 mV around code 8. The copies' threshold mismatch and their drain-voltage error against the output diode reach the input through the first stage's small gain at OUT. The hysteresis bench was run outside CI with mismatch on 20 seeds, on the extracted comparator with the five thick devices (diode and copies) at L of 1, 2 and 4 um. It gave 15.1, 13.6 and 12.2 mV sigma of the rising threshold at VDIV, and the delay bench gave 132, 149 and 159 us at fast_hot. The diode and copies are now 2u/4u, and trim_mc at typical then gave -95 to +110 mV (3 sigma, mean +7.5 mV, codes 5 to 11).
+
+## VDIV undershoot at the CLEAR edge
+
+A refresh run of the whole macro outside CI (schematic, VMEMS at 2.9 V) shows VDIV falling to -88 mV for a few microseconds when CLEAR rises, while the parked common source stays at MIRROR. The forward bias then peaks at 266 mV at ss, 1.08 V, 70 C for about 4 us and 207 mV at fast_hot, against 0.2 V. Before the park the peaks were about 90 mV higher. VDIV is grounded by XR before the top-plate reset XT has emptied VTOP, and VTOP's fall then couples VDIV below ground. No trip error follows, because XR removes the charge before RELEASE. Four sizes of the two resets were run at ss, 1.08 V, 70 C: XT 2u/2u (-46 mV, 223 mV), XT 4u/1u (-41 mV, 218 mV), XT 4u/1u with XR 0.3u/12u (-34 mV, 211 mV) and XR 0.3u/16u (-26 mV, 204 mV). The slow XR left VDIV 3 mV low after the refresh, which is 11 mV of trip error at VMEMS. The resets are unchanged and the case stands in the pending list.
