@@ -54,6 +54,10 @@ spre_store vstore set_store precharge 0 precharge_switch
 * stop the stop force has a kink at the operating point.
 .ic v(xmems.pos)=-44 v(xmems.vel)=0
 
+* The reset holds VDIV and VG at 0 V. Given as initial conditions because the operating point at typical
+* failed at reltol 1e-6 (gmin and source stepping gave up at the VDIV well's junction) with the tap floating.
+.ic v(xdut.vdiv)=0 v(xdut.vg)=0
+
 .control
 set num_threads=1
 

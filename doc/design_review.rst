@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (henmark-trip architecture) was reviewed before any circuit existed by reviewers who had only the requirements and the architecture. They worked concrete cases through it by hand and reported faults they could show. A second reading added four cases (S1 to S4), each then run on the circuit where it is built. Revision A1 of the architecture (comparator headroom and delay) was reviewed in the same way before it was built, with rows A1-1 to A1-3. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Figures in the failing cases are the reviewers' hand estimates, and figures under "covered by" come from the CI run unless a row says otherwise, with the sensing core extracted where a bench holds it. Tests named as rows run in CI through ``signoff run signoff/henmark_trip.toml`` and fail it when their bound is missed, unless the row stands in ``signoff/pending``, as both doubler rows of R1 do.
+The architecture (henmark-trip architecture) was reviewed before any circuit existed by reviewers who had only the requirements and the architecture. They worked concrete cases through it by hand and reported faults they could show. A second reading added four cases (S1 to S4), each then run on the circuit where it is built. Revision A1 of the architecture (comparator headroom and delay) was reviewed in the same way before it was built, with rows A1-1 to A1-3. The tail park, added after the crossings gave 286 mV of forward bias at ss and 70 C, was reviewed in the same way on its first form (xpark gated by SGATE), with rows P-1 to P-3, whose figures come from the reviewer's whole-macro runs on the schematic. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Figures in the failing cases are the reviewers' hand estimates, and figures under "covered by" come from the CI run unless a row says otherwise, with the sensing core extracted where a bench holds it. Tests named as rows run in CI through ``signoff run signoff/henmark_trip.toml`` and fail it when their bound is missed, unless the row stands in ``signoff/pending``, as both doubler rows of R1 do.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
      - With VDIV and VG grounded (CLEAR, RELEASE, power-up) the VDIV-side device carries the whole tail into the load's diode side. A load dense enough to saturate at fast_hot needs at least 0.227 V there, which lifts the common source to 0.24 to 0.33 V and injects 4 to 18 pA into the well.
      - blocks the forward-bias bound
      - The diode side keeps the first cut's 0.5u/150u. Gain comes from a cascode on the output side, biased from a replica of four cascode units over four load units at 0.25 nA.
-     - Row ``forward_bias`` of bench ``injection`` (VDIV held in 100 ms steps from 0.25 to 0.95 V with a CLEAR before each, the CLEAR intervals included) at fast_hot. ``make crossings`` ran the same bench at ss and 70 C: 286 mV during CLEAR and 148 mV in the holds, a miss that stands in ``signoff/pending`` (crossing_forward_bias).
+     - Row ``forward_bias`` of bench ``injection`` (VDIV held in 100 ms steps from 0.25 to 0.95 V with a CLEAR before each, the CLEAR intervals included) at fast_hot. ``make crossings`` ran the same bench at ss and 70 C and gave 286 mV during CLEAR, because with its gate at 0 V the VDIV-side device's VSG at ss is that large. The tail is now parked in the diode side while VDIV is grounded (rows P-1 to P-3), and the crossing gives 188 mV (``signoff sim`` of bench ``injection`` at ss_hot, sensing core extracted).
    * - A1-2
      - The raised common source lets OUT rest about 0.1 V below it when high and near 0.06 V when low, so each decision slews 0.19 V or more, 115 us before the second stage.
      - risks delay
@@ -92,3 +92,18 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
      - risks the injection row
      - Every comparator bench carries the drawn array and its switches, with the real tap and a CLEAR. The injection sweep holds VDIV in 100 ms steps with a CLEAR between them and averages each hold.
      - Row ``injection`` (at most 1 pA for VDIV from 0.25 to 0.95 V) at typical and fast_hot. The pair's gates tunnel 0.16 to 0.79 pA into VG, so VG rises 67 to 123 mV above VDIV/4 over 80 ms (delay bench runs on the comparator schematic). That drift is common mode and reaches VDIV through CX by about 1 percent, and the stepped sweep includes it.
+   * - P-1
+     - The park gated by SGATE is off in IDLE. With VMEMS below about 0.53 V (harvester at rest or building up) VDIV sits near 0 V in IDLE, and the forward bias is 285 mV at ss and 70 C (4.4 pA into VDIV) and 200 mV at fast_hot. The injection bench held VDIV only from 0.25 V and could not see it.
+     - blocks the forward-bias bound
+     - xpark's gate is a thick-oxide NAND of SAMPLE and VTOP, so the tail is also parked while VTOP is below 0.58 to 0.76 V (VDIV of about 0.16 to 0.2 V).
+     - Row ``forward_bias`` of bench ``injection``, which now also holds VDIV at 0 to 0.2 V with VTOP at D times VDIV (figure ``forward_bias_low_mv``): 111 mV at fast_hot, 188 mV at the ss, 70 C crossing (``signoff sim``, sensing core extracted). A whole-macro refresh run outside CI with VMEMS at 0.3 V gave 188 to 190 mV at ss and 70 C (schematic).
+   * - P-2
+     - SGATE is only as high as VMEMS, so with VMEMS at 0.7 V the park lets go and the forward bias is 272 mV through reset and RELEASE at ss and 70 C.
+     - blocks the forward-bias bound
+     - The NAND is powered from VDD and driven by SAMPLE, so PARK has the full 1.08 V or more whatever VMEMS is.
+     - Whole-macro refresh run outside CI with VMEMS at 0.7 V: 166 mV in IDLE and at most 198 mV through the refresh at ss and 70 C (schematic).
+   * - P-3
+     - When CLEAR rises XR grounds VDIV before XT has emptied VTOP, and VTOP's fall couples VDIV to -85 mV. The forward bias peaks at 264 to 271 mV for 4.4 us at ss and 70 C and 205 to 216 mV at fast_hot. This predates the park, which lowers it by about 90 mV.
+     - risks the forward-bias bound
+     - None built. Four reset sizes were run (design failure notes, "VDIV undershoot at the CLEAR edge"), and the best gave 204 mV with 3 mV of reset error. VTOP must be reset before VDIV, which needs another sequencer state.
+     - Stands in ``signoff/pending`` (clear_edge_forward_bias). No trip error follows, because XR removes the charge before RELEASE.
