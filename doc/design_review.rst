@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (henmark-trip architecture) was reviewed before any circuit existed by reviewers who had only the requirements and the architecture. They worked concrete cases through it by hand and reported faults they could show. A second reading added four cases (S1 to S4), each then run on the circuit where it is built. Revision A1 of the architecture (comparator headroom and delay) was reviewed in the same way before it was built, with rows A1-1 to A1-3. The tail park, added after the crossings gave 286 mV of forward bias at ss and 70 C, was reviewed in the same way on its first form (xpark gated by SGATE), with rows P-1 to P-3, whose figures come from the reviewer's whole-macro runs on the schematic. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Figures in the failing cases are the reviewers' hand estimates, and figures under "covered by" come from the CI run unless a row says otherwise, with the sensing core extracted where a bench holds it. Tests named as rows run in CI through ``signoff run signoff/henmark_trip.toml`` and fail it when their bound is missed, unless the row stands in ``signoff/pending``, as both doubler rows of R1 do.
+The architecture (henmark-trip architecture) was reviewed before any circuit existed by reviewers who had only the requirements and the architecture. They worked concrete cases through it by hand and reported faults they could show. A second reading added four cases (S1 to S4), each then run on the circuit where it is built. Revision A1 of the architecture (comparator headroom and delay) was reviewed in the same way before it was built, with rows A1-1 to A1-3. The tail park, added after the crossings gave 286 mV of forward bias at ss and 70 C, was reviewed on its first form (xpark gated by SGATE) from the requirements, the architecture and the netlists, with rows P-1 to P-3. Their figures come from the reviewer's whole-macro runs on the schematic, not from hand estimates. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Figures in the failing cases are the reviewers' hand estimates, and figures under "covered by" come from the CI run unless a row says otherwise, with the sensing core extracted where a bench holds it. Tests named as rows run in CI through ``signoff run signoff/henmark_trip.toml`` and fail it when their bound is missed, unless the row stands in ``signoff/pending``, as both doubler rows of R1 do.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
      - Hysteresis is judged on nominal devices only; a cross-coupled load near a ratio of 1.09 gives a hysteresis whose sigma is about twice the load's offset sigma, so some dies have none.
      - risks hysteresis
      - Hysteresis comes from a switched current (IHYST, about 57 pA) steered by the decision, not from a load ratio, and both thresholds are measured on every mismatch sample.
-     - Row ``hysteresis_mismatch`` (20 to 60 mV on each of 20 samples) of bench ``trim_mc``: 24.3 to 25.6 mV (CI run, sensing core extracted).
+     - Row ``hysteresis_mismatch`` (20 to 60 mV on each of 20 samples) of bench ``trim_mc``: 25.8 to 26.9 mV (CI run, sensing core extracted).
    * - S3
      - The doubler's ground diode D1 pulls its cathode and n-well about 0.35 V below the substrate in every series phase, and the injected electrons can be collected by the comparator's input well on floating VDIV. ngspice has no path between separate devices.
      - risks trip_corners
@@ -81,7 +81,7 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
      - With VDIV and VG grounded (CLEAR, RELEASE, power-up) the VDIV-side device carries the whole tail into the load's diode side. A load dense enough to saturate at fast_hot needs at least 0.227 V there, which lifts the common source to 0.24 to 0.33 V and injects 4 to 18 pA into the well.
      - blocks the forward-bias bound
      - The diode side keeps the first cut's 0.5u/150u. Gain comes from a cascode on the output side, biased from a replica of four cascode units over four load units at 0.25 nA.
-     - Row ``forward_bias`` of bench ``injection`` (VDIV held in 100 ms steps from 0.25 to 0.95 V with a CLEAR before each, the CLEAR intervals included) at fast_hot. ``make crossings`` ran the same bench at ss and 70 C and gave 286 mV during CLEAR, because with its gate at 0 V the VDIV-side device's VSG at ss is that large. The tail is now parked in the diode side while VDIV is grounded (rows P-1 to P-3), and the crossing gives 188 mV (``signoff sim`` of bench ``injection`` at ss_hot, sensing core extracted).
+     - Row ``forward_bias`` of bench ``injection`` (VDIV held in 100 ms steps from 0 to 0.95 V with a CLEAR before each, the CLEAR intervals included) at fast_hot: 111 mV (CI run, sensing core extracted). ``make crossings`` ran the same bench at ss and 70 C and gave 286 mV during CLEAR, because with its gate at 0 V the VDIV-side device's VSG at ss is that large. The tail is now parked in the diode side while VDIV is grounded (rows P-1 to P-3), and the crossing gives 188 mV (``signoff sim`` of bench ``injection`` at ss_hot, sensing core extracted).
    * - A1-2
      - The raised common source lets OUT rest about 0.1 V below it when high and near 0.06 V when low, so each decision slews 0.19 V or more, 115 us before the second stage.
      - risks delay

@@ -1,6 +1,6 @@
 # henmark-trip
 
-henmark-trip is a trimmed nanowatt harvest controller, a hard macro on IHP SG13G2 for a wearable sensor patch. It watches the high node (VMEMS) of the Bennet doubler of an electrostatic MEMS vibration harvester through a trimmed capacitive divider. A bulk-driven comparator in weak inversion closes a current-limited hv PMOS switch from VMEMS into a 33 nF storage capacitor when VMEMS rises through 3.0 V, and opens it again about 93 mV lower (D times the 24.9 mV of hysteresis from bench hysteresis at typical, sensing core extracted). The whole macro draws 7.3 nW at typical against a limit of 8 nW (bench quiescent, worst of three trim codes, sensing core extracted, in the CI run below).
+henmark-trip is a trimmed nanowatt harvest controller, a hard macro on IHP SG13G2 for a wearable sensor patch. It watches the high node (VMEMS) of the Bennet doubler of an electrostatic MEMS vibration harvester through a trimmed capacitive divider. A bulk-driven comparator in weak inversion closes a current-limited hv PMOS switch from VMEMS into a 33 nF storage capacitor when VMEMS rises through 3.0 V, and opens it again about 99 mV lower (D times the 26.5 mV of hysteresis from bench hysteresis at typical, sensing core extracted). The whole macro draws 6.8 nW at typical against a limit of 8 nW (bench quiescent, worst of three trim codes, sensing core extracted, in the CI run below).
 
 ```
  MEMS C(x) and doubler capacitors (off chip)
@@ -28,16 +28,16 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 |---|---|---|---|---|---|---|---|
 | function_typical | ramp | at least 1 cycle | 4.00 |  |  | extracted core | met |
 | function_corners | ramp | at least 1 cycle | 4.00 | 4.00 | 3.00 | extracted core | met |
-| harvest_cycles | harvest | at least 3 cycles in 20 periods | 40.0 | 40.0 | 40.0 | extracted core | met |
-| startup | startup | at most 1000 us | 258 | 279 | 252 | extracted core | met |
-| quiescent_power | quiescent | at most 8 nW | 7.32 |  |  | extracted core | met |
-| quiescent_power_stretch | quiescent | at most 5 nW (stretch) | 7.32 |  |  | extracted core | missed |
-| offset_before_trim | trim_mc | 3 sigma in mV at VMEMS, reported (stretch) | -183 to 184 |  |  | extracted core | reported |
-| trip_mismatch | trim_mc | within 40 mV on 20 samples | -10.2 to 11.4 |  |  | extracted core | met |
-| trip_corners | trip | within 120 mV | 4.11 | 12.0 | 67.6 | extracted core | met |
-| hysteresis | hysteresis | 20 to 60 mV | 24.9 | 24.7 | 28.0 | extracted core | met |
-| delay | delay | at most 200 us | 121 | 116 | 132 | extracted core | met |
-| input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 463 | 435 | 502 | extracted core | missed |
+| harvest_cycles | harvest | at least 3 cycles in 20 periods | 39.0 | 38.0 | 39.0 | extracted core | met |
+| startup | startup | at most 1000 us | 292 | 317 | 284 | extracted core | met |
+| quiescent_power | quiescent | at most 8 nW | 6.83 |  |  | extracted core | met |
+| quiescent_power_stretch | quiescent | at most 5 nW (stretch) | 6.83 |  |  | extracted core | missed |
+| offset_before_trim | trim_mc | 3 sigma in mV at VMEMS, reported (stretch) | -134 to 162 |  |  | extracted core | reported |
+| trip_mismatch | trim_mc | within 40 mV on 20 samples | -12.3 to 13.4 |  |  | extracted core | met |
+| trip_corners | trip | within 120 mV | -11.2 | -9.67 | 53.8 | extracted core | met |
+| hysteresis | hysteresis | 20 to 60 mV | 26.5 | 25.2 | 29.7 | extracted core | met |
+| delay | delay | at most 200 us | 145 | 139 | 162 | extracted core | met |
+| input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 458 | 433 | 497 | extracted core | missed |
 | model_trip | model | within 15 mV |  |  |  |  | not built, pending |
 | logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | met |
 | logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | met |
@@ -46,19 +46,19 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 | doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 390 | 240 | schematic | missed, out of reach |
 | doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 181 | schematic | met |
 | hold_step | divider | at most 1 mV | 0.288 | 0.45 | 0.383 | extracted core | met |
-| injection | injection | at most 1 pA | 0.00737 |  | 0.564 | extracted core | met |
-| forward_bias | injection | at most 200 mV |  |  | 191 | extracted core | met |
-| hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 24.3 to 25.6 |  |  | extracted core | met |
+| injection | injection | at most 1 pA | 0.00744 |  | 0.563 | extracted core | met |
+| forward_bias | injection | at most 200 mV |  |  | 111 | extracted core | met |
+| hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 25.8 to 26.9 |  |  | extracted core | met |
 | switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | schematic | met |
 | shifter_static | lshift | at most 30 pA | 0.019 to 0.0349 | 0.00681 to 0.0108 | 0.526 to 1.04 | schematic | met |
 | trim_lsb | array (sense_core) | 22.5 to 27.5 mV | 25.3 | 25.3 | 25.4 | layout | met |
 | tap_ratio | array (sense_core) | 0.22 to 0.30 | 0.262 | 0.261 | 0.263 | layout | met |
 | tail_current | mirror (sense_core) | 1.8 to 2.2 nA | 2.01 | 2.00 | 2.19 | layout | met |
-| comparator_hysteresis | comparator_alone (sense_core) | 20 to 60 mV | 30.0 | 28.1 | 33.3 | layout | met |
+| comparator_hysteresis | comparator_alone (sense_core) | 20 to 60 mV | 31.6 | 29.4 | 35.6 | layout | met |
 | tie_distance | lub (sense_core) | at most 20 um | 12.0 |  |  | layout | met |
 | wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | met |
 
-The rows from doubler_reverse down to shifter_static are the project's own, from the design review, and the last six belong to the drawn core. The planted faults (reset into IDLE, a short harvest switch, the hysteresis switches on the opposite decision, and the two input wells merged in the layout) are all caught. A CI run took 1252 s (about 21 minutes) on eight cores. `signoff/pending` says why each open row is open.
+The rows from doubler_reverse down to shifter_static are the project's own, from the design review, and the last six belong to the drawn core. The planted faults (reset into IDLE, a short harvest switch, the hysteresis switches on the opposite decision, and the two input wells merged in the layout) are all caught. A CI run took 1211 s (about 20 minutes) on eight cores. `signoff/pending` says why each open row is open.
 
 ## Tools
 

@@ -22,7 +22,7 @@ henmark-trip is a nanowatt harvest controller for an electrostatic MEMS vibratio
 | cap_array | cap_cmim units of 7.45 um (84.4 fF): CTOP 32 units, CBOT 75 units, trim 1, 2, 4 and 8 units on VDIV, gate tap CX 1 unit (VDIV to VG) over CY 3 units (VG to VSS); drawn common-centroid in a ring of dummy units | 10.6 pF on VDIV, VG about VDIV/4 |
 | divider_switches | hv PMOS series switch (well at VMEMS), hv NMOS resets on VTOP, VDIV and VG, four hv NMOS trim switches driven straight from TRIM | trim switches 0.3u/8u |
 | bias_mirror | lv PMOS units of 2u/10u (0.25 nA) mirrored from IBIAS: tail 8 units (2 nA), second stage 4 units (1 nA), cascode replica 1 unit, output diode 1 unit, hysteresis source 2u/44u; drawn as one interdigitated row | |
-| comparator | bulk-driven lv PMOS pair with gates on the tap VG, each device in its own n-well; lv NMOS mirror load with a replica-biased cascode on its output side; OUT held by a thick-oxide diode at 0.25 nA; second stage of four copies of that diode against 1 nA; Schmitt trigger of thick-oxide devices and two inverters to TRIP; hysteresis current steered by the decision | pair 0.3u/10u, load 0.5u/150u, stage 2u/1u |
+| comparator | bulk-driven lv PMOS pair with gates on the tap VG, each device in its own n-well; lv NMOS mirror load with a replica-biased cascode on its output side; OUT held by a thick-oxide diode at 0.25 nA; second stage of four copies of that diode against 1 nA; Schmitt trigger of thick-oxide devices and two inverters to TRIP; hysteresis current steered by the decision; tail parked in the load's diode side while VDIV is grounded | pair 0.3u/10u, load 0.5u/150u, stage 2u/4u |
 | level_shifter | static hv latch powered from VMEMS, pull-ups current-starved by their 150 um channels, power-up keeper; used for HGATE and SGATE | pull-ups 0.3u/150u and 0.15u/150u |
 | harvest_switch | one sg13_hv_pmos from VMEMS into VSTORE, well at VMEMS | 0.3u/90u, 3.17 MOhm (bench hswitch, schematic) |
 | refresh_seq | two dfrbpq_1 flip-flops and a few gates from rtl/refresh_seq.sv, synthesised by yosys and simulated as transistors | |
@@ -64,7 +64,7 @@ The sequencer steps one CLK period at a time:
 | CLEAR | off | on | RELEASE (reset enters here) |
 | RELEASE | off | off | IDLE |
 
-The comparator runs throughout. CLEAR grounds VDIV and the gate tap VG together, and while they are grounded TRIP is low and the harvest switch is open. The harvest switch limits the current out of VMEMS, so VMEMS (1 nF) falls slowly enough for the comparator to reopen the switch near the falling threshold (about 2.88 V, from bench hysteresis, schematic).
+The comparator runs throughout. CLEAR grounds VDIV and the gate tap VG together. From OPEN to RELEASE, and whenever VTOP is below about 0.6 V (VMEMS low in IDLE), the comparator's tail current is parked in the load's diode side. The common source then sits at the diode's level instead of one VSG above the grounded VDIV well, TRIP is low and the harvest switch is open. The park ends once VTOP has risen after the series switch closes, so VDIV is back before the pair takes the tail again. The harvest switch limits the current out of VMEMS, so VMEMS (1 nF) falls slowly enough for the comparator to reopen the switch near the falling threshold (about 2.88 V, from bench hysteresis, schematic).
 
 With VSTORE at or above the falling threshold the switch stays closed, which is the storage-full state. The load must keep VSTORE below it. With VSTORE above VMEMS, charge flows back through the switch's drain-to-well diode, a small loss that breaks no row.
 
@@ -78,7 +78,7 @@ The sensing core is drawn by `layout/sense_core.py` (gdstk), which places the ki
 |---|---|---|
 | cap_array | 187.9 x 112.5 um | 128 active units (8 x 16) at a 9.65 um pitch inside a ring of 52 dummy units. Every group of two or more units is common-centroid, CX and the TB0 unit sit at the centre. VDIV stays on TopMetal1, the trim and tap plates reach their pins on Metal4 tracks in a central channel. |
 | bias_mirror | 58.3 x 52.0 um | one row of 16 units in a shared n-well, interdigitated so that reference, tail and stage share a centroid, a dummy at each end, the 2u/44u hysteresis source beside the row |
-| comparator | 263.0 x 33.7 um | the two input devices mirror-symmetric, each alone in its n-well (0.92 x 12.13 um, tap at the outer end); the load pair split in halves and placed ABBA between dummies, the replica stack beside it; thick-oxide devices under one ThickGateOx region; ISTAGE kept below the track band and away from OUT |
+| comparator | 268.3 x 36.4 um | the two input devices mirror-symmetric, each alone in its n-well (0.92 x 12.13 um, tap at the outer end); the load pair split in halves and placed ABBA between dummies, the replica stack beside it; thick-oxide devices under one ThickGateOx region; ISTAGE kept below the track band and away from OUT |
 
 ![cap_array](cap_array.png)
 
@@ -96,16 +96,16 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 |---|---|---|---|---|---|---|---|
 | function_typical | ramp | at least 1 cycle | 4.00 |  |  | extracted core | met |
 | function_corners | ramp | at least 1 cycle | 4.00 | 4.00 | 3.00 | extracted core | met |
-| harvest_cycles | harvest | at least 3 cycles in 20 periods | 40.0 | 40.0 | 40.0 | extracted core | met |
-| startup | startup | at most 1000 us | 258 | 279 | 252 | extracted core | met |
-| quiescent_power | quiescent | at most 8 nW | 7.32 |  |  | extracted core | met |
-| quiescent_power_stretch | quiescent | at most 5 nW (stretch) | 7.32 |  |  | extracted core | missed |
-| offset_before_trim | trim_mc | 3 sigma in mV at VMEMS, reported (stretch) | -183 to 184 |  |  | extracted core | reported |
-| trip_mismatch | trim_mc | within 40 mV on 20 samples | -10.2 to 11.4 |  |  | extracted core | met |
-| trip_corners | trip | within 120 mV | 4.11 | 12.0 | 67.6 | extracted core | met |
-| hysteresis | hysteresis | 20 to 60 mV | 24.9 | 24.7 | 28.0 | extracted core | met |
-| delay | delay | at most 200 us | 121 | 116 | 132 | extracted core | met |
-| input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 463 | 435 | 502 | extracted core | missed |
+| harvest_cycles | harvest | at least 3 cycles in 20 periods | 39.0 | 38.0 | 39.0 | extracted core | met |
+| startup | startup | at most 1000 us | 292 | 317 | 284 | extracted core | met |
+| quiescent_power | quiescent | at most 8 nW | 6.83 |  |  | extracted core | met |
+| quiescent_power_stretch | quiescent | at most 5 nW (stretch) | 6.83 |  |  | extracted core | missed |
+| offset_before_trim | trim_mc | 3 sigma in mV at VMEMS, reported (stretch) | -134 to 162 |  |  | extracted core | reported |
+| trip_mismatch | trim_mc | within 40 mV on 20 samples | -12.3 to 13.4 |  |  | extracted core | met |
+| trip_corners | trip | within 120 mV | -11.2 | -9.67 | 53.8 | extracted core | met |
+| hysteresis | hysteresis | 20 to 60 mV | 26.5 | 25.2 | 29.7 | extracted core | met |
+| delay | delay | at most 200 us | 145 | 139 | 162 | extracted core | met |
+| input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 458 | 433 | 497 | extracted core | missed |
 | model_trip | model | within 15 mV |  |  |  |  | not built, pending |
 | logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | met |
 | logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | met |
@@ -114,31 +114,31 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 | doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 390 | 240 | schematic | missed, out of reach |
 | doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 181 | schematic | met |
 | hold_step | divider | at most 1 mV | 0.288 | 0.45 | 0.383 | extracted core | met |
-| injection | injection | at most 1 pA | 0.00737 |  | 0.564 | extracted core | met |
-| forward_bias | injection | at most 200 mV |  |  | 191 | extracted core | met |
-| hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 24.3 to 25.6 |  |  | extracted core | met |
+| injection | injection | at most 1 pA | 0.00744 |  | 0.563 | extracted core | met |
+| forward_bias | injection | at most 200 mV |  |  | 111 | extracted core | met |
+| hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 25.8 to 26.9 |  |  | extracted core | met |
 | switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | schematic | met |
 | shifter_static | lshift | at most 30 pA | 0.019 to 0.0349 | 0.00681 to 0.0108 | 0.526 to 1.04 | schematic | met |
 | trim_lsb | array (sense_core) | 22.5 to 27.5 mV | 25.3 | 25.3 | 25.4 | layout | met |
 | tap_ratio | array (sense_core) | 0.22 to 0.30 | 0.262 | 0.261 | 0.263 | layout | met |
 | tail_current | mirror (sense_core) | 1.8 to 2.2 nA | 2.01 | 2.00 | 2.19 | layout | met |
-| comparator_hysteresis | comparator_alone (sense_core) | 20 to 60 mV | 30.0 | 28.1 | 33.3 | layout | met |
+| comparator_hysteresis | comparator_alone (sense_core) | 20 to 60 mV | 31.6 | 29.4 | 35.6 | layout | met |
 | tie_distance | lub (sense_core) | at most 20 um | 12.0 |  |  | layout | met |
 | wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | met |
 
-The quiescent figure is the worst of codes 7, 8 and 9 (6.81, 7.32 and 6.56 nW) with VMEMS and VSTORE both held at 3.0 V, averaged over one 100 ms period with one refresh in it. The synthesised sequencer's Liberty leakage is 1.43 nW of it (`make logic`, a sum of the Liberty figures of its gates), and the bias currents (IBIAS 0.5 nA, tail 2 nA, second stage 1 nA, cascode replica and output diode 0.25 nA each, hysteresis about 57 pA) take about 5.1 nW at 1.2 V.
+The quiescent figure is the worst of codes 7, 8 and 9 (6.83, 6.60 and 6.45 nW) with VMEMS and VSTORE both held at 3.0 V, averaged over one 100 ms period with one refresh in it. The synthesised sequencer's Liberty leakage is 1.43 nW of it (`make logic`, a sum of the Liberty figures of its gates), and the bias currents (IBIAS 0.5 nA, tail 2 nA, second stage 1 nA, cascode replica and output diode 0.25 nA each, hysteresis about 57 pA) take about 5.1 nW at 1.2 V.
 
-The offset before trim spans -183 to +184 mV at VMEMS (3 sigma about the mean of 20 samples), against a trim range of about +175 and -200 mV around code 8, so its upper end lies 9 mV beyond the range. All 20 samples trimmed to within 11.4 mV with codes inside the range.
+The offset before trim spans -134 to +162 mV at VMEMS (3 sigma about the mean of 20 samples), inside the trim range of about +175 and -200 mV around code 8. The 20 samples chose codes 4 to 12 and trimmed to within 13.4 mV.
 
 The delay bench also prints the headroom at the rising threshold from a transient operating point, 8 ms after a CLEAR. OUT rests within about 30 mV of its switching point on either side of a decision.
 
 | at the rising threshold, delay bench | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| VG (mV) | 232 | 232 | 242 |
-| common source (mV) | 569 | 633 | 495 |
-| input pair VDS, output side (mV) | 201 | 174 | 250 |
-| cascode VDS (mV) | 221 | 248 | 161 |
-| OUT low, switching point, high (mV) | 341, 362, 368 | 433, 453, 458 | 219, 239, 247 |
+| VG (mV) | 282 | 255 | 324 |
+| common source (mV) | 611 | 652 | 566 |
+| input pair VDS, output side (mV) | 239 | 193 | 314 |
+| cascode VDS (mV) | 225 | 249 | 168 |
+| OUT low, switching point, high (mV) | 349, 371, 375 | 438, 459, 463 | 232, 252, 258 |
 
 The pair's thin-oxide gates tunnel 0.16 to 0.79 pA into VG. The tap has no DC path between CLEARs, so VG rises 67 to 123 mV above VDIV/4 over 80 ms (comparator schematic runs). The rise is common to both gates, so the thresholds do not move, and it reaches a floating VDIV through CX by about 1 percent. The injection bench's 100 ms holds include it.
 
@@ -146,7 +146,7 @@ The pair's thin-oxide gates tunnel 0.16 to 0.79 pA into VG. The tap has no DC pa
 
 `make vstore-sweep` ran the ramp at typical (schematic, with the first cut's comparator) with VSTORE precharged to 0, 1.5 and 2.9 V. It gave 3, 3 and 1 harvest cycles. At 2.9 V VSTORE is above the falling threshold, so the switch closes once and stays closed, the storage-full state.
 
-`make crossings` ran the shortest bench of each block once at the crossings of `benches/crossings.toml`: ss at 1.08 V and 70 C (ss_hot), ff at 1.32 V and 0 C (ff_cold), ff at 1.08 V and 70 C (ff_hot_low), ff at 70 C with worst-case passives (ff_passives_wcs) and ss at 0 C with best-case passives (ss_passives_bcs). The sensing core was simulated from its extraction, before the last change to the drawing of ISTAGE; the other blocks from the schematic.
+`make crossings` ran the shortest bench of each block once at the crossings of `benches/crossings.toml`: ss at 1.08 V and 70 C (ss_hot), ff at 1.32 V and 0 C (ff_cold), ff at 1.08 V and 70 C (ff_hot_low), ff at 70 C with worst-case passives (ff_passives_wcs) and ss at 0 C with best-case passives (ss_passives_bcs). The sensing core was simulated from its extraction, before the last change to the drawing of ISTAGE and before the tail park, except in the injection rows; the other blocks from the schematic.
 
 | bench | ss_hot | ff_cold | ff_hot_low | ff_passives_wcs | ss_passives_bcs |
 |---|---|---|---|---|---|
@@ -156,12 +156,12 @@ The pair's thin-oxide gates tunnel 0.16 to 0.79 pA into VG. The tap has no DC pa
 | divider, hold_step (mV) | 0.23 | 0.37 | 0.38 | 0.13 | 0.39 |
 | hysteresis (mV) | 29.1 | 23.6 | 28.5 | 29.0 | 25.3 |
 | injection (pA) | 0.44 | 0.007 | 0.57 | 0.57 | 0.002 |
-| injection, forward bias (mV) | 286 | 233 | 190 | 191 | 332 |
+| injection, forward bias (mV) | 188 | 176 | 132 | 111 | 238 |
 | lshift, static draw from VMEMS (pA) | 0.06 | 0.29 | 1.04 | 1.04 | 0.01 |
 | lshift, crossover peak (nA) | 279 | 767 | 392 | 690 | 277 |
 | hswitch, on resistance (MOhm) | 3.84 | 2.76 | 3.51 | 3.51 | 3.02 |
 
-The doubler misses its own rows at the ff crossings and at ss_passives_bcs, as it does at the corners (out of reach, see the pending list). The forward bias of the input pair during CLEAR, with VDIV and VG grounded, is 286 mV at ss and 70 C against the 200 mV that the specification sets at 70 C, and stands in `signoff/pending`. In the 100 ms holds of the same run it is 148 mV. At 0 C (ff_cold, ss_passives_bcs) the specification sets no bound, and the injection there is below 0.01 pA. The divider's step and hold figures come from a run with 77 CBOT units, before the array was re-centred on its extraction.
+The doubler misses its own rows at the ff crossings and at ss_passives_bcs, as it does at the corners (out of reach, see the pending list). The injection bench was rerun at all five crossings with the tail park and with holds from VDIV = 0 (`signoff sim benches/crossings.toml injection`, sensing core extracted), and its two rows of the table come from that run. Before the park the forward bias was 286 mV at ss and 70 C, with VDIV and VG grounded in CLEAR, against the 200 mV that the specification sets at 70 C. It is now 188 mV there. At 0 C (ff_cold, ss_passives_bcs) the specification sets no bound, and the injection there is below 0.01 pA. The forward bias at the CLEAR edge in the whole macro is not in this bench and stands in `signoff/pending` (clear_edge_forward_bias). The divider's step and hold figures come from a run with 77 CBOT units, before the array was re-centred on its extraction.
 
 The trip bench's 100 ms hold was rerun once outside CI with its maximum time step divided by five: the CI run's refresh_2v0 deck at slow_cold (sensing core extracted) drifted VDIV by +0.65 mV at a 50 us step and +0.23 mV at 10 us over the hold, referred to VMEMS, 0.42 mV apart. The divider bench does the same in every CI run (row hold_step).
 
