@@ -14,7 +14,7 @@ henmark-trip is a trimmed nanowatt harvest controller, a hard macro on IHP SG13G
              [refresh_seq] <- CLK, REFRESH, RST_N             TRIM[3:0] -> trim switch gates
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/` on the kit's devices, and the sequencer is SystemVerilog in `rtl/`, synthesised to sg13g2 cells and simulated as transistors in the whole-macro benches. The sensing core (comparator, bias_mirror and the divider's cap_array) is drawn by `layout/sense_core.py` with gdstk from the kit's PCells, checked by DRC and LVS, and every bench that holds those cells simulates their extraction. `doc/datasheet.md` describes the design, its ports and operation, `doc/design_review.rst` the review findings and what covers each, and `doc/failures.md` the design failures met on the way.
+Every block is a hand-written SPICE subcircuit in `cells/` on the kit's devices, and the sequencer is SystemVerilog in `rtl/`, synthesised to sg13g2 cells and simulated as transistors in the whole-macro benches. The sensing core (comparator, bias_mirror and the divider's cap_array) is drawn by `layout/sense_core.py` with gdstk from the kit's PCells, checked by DRC and LVS, and every bench that holds those cells simulates their extraction. `doc/datasheet.md` describes the design, its ports and operation, `doc/design_review.rst` the review findings and what covers each, and `doc/failures.md` the design failures met on the way. The Python model in `model/` takes its parameters from block runs of the same netlists at each corner (bench model), and the datasheet gives its equations.
 
 The drawn comparator (input pair mirror-symmetric at the left, each device in its own n-well; load, thick-oxide stage and output logic to the right):
 
@@ -22,7 +22,7 @@ The drawn comparator (input pair mirror-symmetric at the left, each device in it
 
 ## Results
 
-All figures come from the CI run of `make check`, that is `signoff run` on `signoff/henmark_trip.toml` and on `signoff/sense_core.toml`, which printed SIGNOFF OPEN and SIGNOFF PASS. In the netlist column, "extracted core" means that the bench simulated comparator, bias_mirror and cap_array from their extraction (the array merged) and every other block from its schematic, "schematic" that it holds no drawn block, and "layout" a row of the drawn core's own configuration. Nothing comes from the model, which is not built yet. Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
+All figures come from the CI run of `make check`, that is `signoff run` on `signoff/henmark_trip.toml` and on `signoff/sense_core.toml`, which printed SIGNOFF OPEN and SIGNOFF PASS. In the netlist column, "extracted core" means that the bench simulated comparator, bias_mirror and cap_array from their extraction (the array merged) and every other block from its schematic, "schematic" that it holds no drawn block, and "layout" a row of the drawn core's own configuration. The model_trip figures are the exception: they come from `signoff sim` runs of bench model at each corner, not yet from a CI run, and each is the model's trip point less the transistors' (extracted core). Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
 
 | row | bench | limit | typical | slow_cold | fast_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 | hysteresis | hysteresis | 20 to 60 mV | 26.5 | 25.2 | 29.7 | extracted core | met |
 | delay | delay | at most 200 us | 145 | 139 | 162 | extracted core | met |
 | input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 458 | 433 | 497 | extracted core | missed |
-| model_trip | model | within 15 mV |  |  |  |  | not built, pending |
+| model_trip | model | within 15 mV | 0.407 | 0.384 | 2.36 | model against extracted core | met (signoff sim) |
 | logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | met |
 | logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | met |
 | logic_route, logic_setup, logic_hold | logic_flow | 0 violations, slack at least 0 |  |  |  |  | not built, pending |
@@ -75,6 +75,8 @@ On a fresh machine with the tools above:
 | `make merged` | extracts the drawn array and merges its parallel units into one device per plate pair (`build/merged/cap_array.spice`) |
 | `make snapshot` | the PNG of each drawn cell in `doc/` |
 | `make check` | everything CI does: builds the netlist, the layout, the merged extraction and the device tables from source, runs pytest, runs `signoff run` whole on `signoff/henmark_trip.toml` and `signoff/sense_core.toml`, and prints `signoff/pending` |
+| `signoff sim signoff/henmark_trip.toml model --corner typical` | fits the Python model to its own block runs at one corner, then prints its parameters and its trip point against the transistors' (about 2 minutes) |
+| `python3 -m model.trim_yield --mean MV --sigma MV` | the share of dies that the 4-bit trim brings within 40 mV of 3.0 V, from the offset spread at code 8 that bench trim_mc prints (mV at VMEMS) |
 | `make vstore-sweep` | the ramp with VSTORE precharged to 0, 1.5 and 2.9 V, outside CI |
 | `make crossings` | the shortest bench of each block at the crossings of supply, temperature and passive corners (`benches/crossings.toml`), outside CI |
 

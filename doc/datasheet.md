@@ -90,7 +90,7 @@ The extracted array is simulated from `build/merged/cap_array.spice`, in which t
 
 ## Results
 
-All figures come from the CI run of `make check`, that is `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN, every failure on the pending list) and on `signoff/sense_core.toml` (SIGNOFF PASS). "Extracted core" means that comparator, bias_mirror and cap_array were simulated from their extraction (the array merged) and the other blocks from their schematic with estimated wire loads; "schematic" means that the bench holds no drawn block; "layout" marks the drawn core's own rows. Nothing comes from the model, which is not built yet. Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
+All figures come from the CI run of `make check`, that is `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN, every failure on the pending list) and on `signoff/sense_core.toml` (SIGNOFF PASS). "Extracted core" means that comparator, bias_mirror and cap_array were simulated from their extraction (the array merged) and the other blocks from their schematic with estimated wire loads; "schematic" means that the bench holds no drawn block; "layout" marks the drawn core's own rows. The model_trip figures are the exception: they come from `signoff sim` runs of bench model at each corner, not yet from a CI run, and each is the model's trip point less the transistors' (extracted core). Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
 
 | row | bench | limit | typical | slow_cold | fast_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 | hysteresis | hysteresis | 20 to 60 mV | 26.5 | 25.2 | 29.7 | extracted core | met |
 | delay | delay | at most 200 us | 145 | 139 | 162 | extracted core | met |
 | input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 458 | 433 | 497 | extracted core | missed |
-| model_trip | model | within 15 mV |  |  |  |  | not built, pending |
+| model_trip | model | within 15 mV | 0.407 | 0.384 | 2.36 | model against extracted core | met (signoff sim) |
 | logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | met |
 | logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | met |
 | logic_route, logic_setup, logic_hold | logic_flow | 0 violations, slack at least 0 |  |  |  |  | not built, pending |
@@ -141,6 +141,56 @@ The delay bench also prints the headroom at the rising threshold from a transien
 | OUT low, switching point, high (mV) | 349, 371, 375 | 438, 459, 463 | 232, 252, 258 |
 
 The pair's thin-oxide gates tunnel 0.16 to 0.79 pA into VG. The tap has no DC path between CLEARs, so VG rises 67 to 123 mV above VDIV/4 over 80 ms (comparator schematic runs). The rise is common to both gates, so the thresholds do not move, and it reaches a floating VDIV through CX by about 1 percent. The injection bench's 100 ms holds include it.
+
+## Python model
+
+The model in `model/` describes the trip point as the comparator sees it, one module a concern. It takes every parameter from block runs that bench model makes at the corner under test, through the corner's own header and netlists (sensing core extracted), and it reads no file that another bench wrote.
+
+The comparator has a static rising and falling threshold at VDIV, VREF + offset + H/2 and VREF + offset - H/2, where H is the hysteresis. Its first stage integrates the overdrive, so a step of overdrive V decides after t0 + Q/V, and a ramp of slope s at VDIV decides t0 + sqrt(2Q/s) after it crosses the static threshold. The divider is sampled when the series switch closes, and from then on
+
+    VDIV(t) = VMEMS(t) / D(code) + injection + integral of droop(VDIV) dt
+
+where D is the ratio for a change of VMEMS, the injection is what the release and the sample leave on VDIV, and the droop is the net leakage and pair injection onto VDIV at that level. D and the other divider parameters are linear in the code between codes 8 and 12, the production search codes. The predicted trip point is VMEMS one ramp delay after VDIV crosses the static rising threshold.
+
+The block runs are these, in the order that bench model makes them:
+
+| run | blocks | stimulus | parameters |
+|---|---|---|---|
+| typical search | whole macro at typical, 27 C, 1.2 V | trim ramps at codes 8 and 12, as trim/production.py corner mode | the trim code |
+| threshold | comparator, bias mirror, array with its gate tap, input wells, level shifter and harvest switch as TRIP load | CLEAR, then VDIV at VREF - 70 mV, then a triangle to VREF + 100 mV and back at 5/3.75 V/s, the production ramp's slope at VDIV | thresholds on the ramp |
+| steps | as threshold | VDIV 20 mV inside a threshold, then 10, 20 and 40 mV past it, rising and falling | t0 and Q of each edge, level shifter delay |
+| holds | divider, its switches and the sample level shifter at codes 8 and 12, loaded by the comparator | CLEAR and a sample at VMEMS 2.75 V, 30 ms hold, a step to 2.9 V, 30 ms hold | D, injection, droop at two levels |
+| noise | as threshold, VDIV at VREF, VG held at its value 10 ms after the sample | .noise from 1 Hz to 1 kHz | input noise, a .noise estimate |
+| transistor ramp | whole macro at the corner | trim ramp at the chosen code | the transistors' trip point |
+
+The thresholds measured on the ramp lie past the static ones by the ramp's lag, s (t0 + sqrt(2Q/s)), about 2 mV at VDIV. The step overdrives are counted from the ramp thresholds, so the static thresholds, t0 and Q are fitted together until the lag agrees with the fit. This is also why the static hysteresis below lies 3 to 4 mV under the figures of bench hysteresis, which are taken on a faster triangle.
+
+Parameters and results of bench model (`signoff sim` runs, sensing core extracted; the code comes from the typical search at every corner):
+
+| parameter | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| code | 7 | 7 | 7 |
+| divider ratio D at code 7 | 3.686 | 3.683 | 3.690 |
+| trim step at VMEMS (mV) | 24.76 | 24.83 | 24.77 |
+| offset at VDIV (mV) | -1.59 | -0.04 | -0.59 |
+| static rising, falling threshold at VDIV (mV) | 809.45, 787.38 | 810.39, 789.54 | 811.94, 786.89 |
+| static hysteresis at VDIV (mV) | 22.08 | 20.85 | 25.05 |
+| rising edge t0 (us), Q (mV us) | 30.2, 1323 | 29.7, 1251 | 32.1, 1548 |
+| falling edge t0 (us), Q (mV us) | 32.1, 1361 | 32.7, 1252 | 29.1, 1632 |
+| delay to HGATE at 10 mV static overdrive, rising, falling (us) | 164, 173 | 158, 164 | 187, 196 |
+| injection at VDIV (mV) | -0.56 | -0.47 | -0.70 |
+| droop with VMEMS held at 2.75 V, 2.9 V (mV/s at VDIV) | +2.9, +4.0 | +3.1, +3.1 | -91.5, -93.3 |
+| input noise at VDIV, .noise estimate (uV rms) | 457 | 432 | 495 |
+| the same referred to VMEMS, .noise estimate (mV rms) | 1.69 | 1.59 | 1.83 |
+| model trip point (V) | 2.9920 | 2.9924 | 3.0255 |
+| transistors' trip point (V) | 2.9916 | 2.9920 | 3.0231 |
+| model_trip, model less transistors (mV) | 0.41 | 0.38 | 2.36 |
+
+The droop at fast_hot raises the trip point by about 20 mV over the 57 ms between the sample and the decision, so a model without it would miss model_trip there. The delays at 10 mV are counted from the static threshold, and the slower edge lies 48 to 64 us above the delay row's figures (121, 116 and 132 us). The delay bench counts its 10 mV from a threshold found on its own 2 mV/ms triangle, which already lies about 2 mV past the static one, and counted that way the model's rising delay at typical is about 140 us. We have not reconciled the rest of the difference, which lies between the two set-ups (the delay bench steps 8 ms after its CLEAR, bench model 6 ms after). The noise is the pair's .noise at its balance, and no transient noise run stands behind it.
+
+### Trim yield
+
+`python3 -m model.trim_yield --mean MV --sigma MV` gives the share of dies whose offset at code 8 (mV at VMEMS, normal) some code from 0 to 15 trims to within 40 mV. Code c moves the trip point by (c - 8) steps, so at 25 mV a step the offsets from -215 to +240 mV can be trimmed. The mismatch run of bench trim_mc (CI run) gives a mean of +13.8 mV and a sigma of 49.2 mV (-134 to +162 mV as 3 sigma about the mean), and the command then gives a yield of 0.999996, about 4 ppm of dies lost, at a step of 25 mV. The bench model does not read these figures, so the command takes them as arguments.
 
 ## Runs outside CI
 
