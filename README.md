@@ -58,7 +58,7 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 | tie_distance | lub (sense_core) | at most 20 um | 12.0 |  |  | layout | met |
 | wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | met |
 
-The rows from doubler_reverse down to shifter_static are the project's own, from the design review, and the last six belong to the drawn core. The planted faults (reset into IDLE, a short harvest switch, the hysteresis switches on the opposite decision, and the two input wells merged in the layout) are all caught. A CI run took 1211 s (about 20 minutes) on eight cores. `signoff/pending` says why each open row is open.
+The rows from doubler_reverse down to shifter_static are the project's own, from the design review, and the last six belong to the drawn core. The planted faults (reset into IDLE, a short harvest switch, the hysteresis switches on the opposite decision, the trim array's TB2 and TB3 pins swapped in the top cell, and the two input wells merged in the layout) are all caught. A CI run took 1211 s (about 20 minutes) on eight cores. `signoff/pending` says why each open row is open.
 
 ## Tools
 
