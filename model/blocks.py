@@ -1,10 +1,10 @@
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from model.records import read_table
+from trim.production import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 OPTIONS = "method=gear reltol=1e-5 gmin=1e-15 abstol=1e-15"
@@ -193,12 +193,9 @@ set wr_vecnames
 .end
 """)
         log = self.directory / f"{name}.log"
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.directory, stdout=output,
-                                    stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"})
-        text = log.read_text(errors="replace")
-        if result.returncode != 0 and "Timestep too small" in text:
+        returncode, text = run_ngspice(deck, log)
+        if returncode != 0 and "Timestep too small" in text:
             raise TimestepError(f"timestep too small in {deck}")
-        if result.returncode != 0 or not record.exists():
-            raise BlockRunError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
+        if returncode != 0 or not record.exists():
+            raise BlockRunError(f"ngspice failed on {deck} (exit {returncode}); see {log}")
         return read_table(record, columns)

@@ -39,6 +39,14 @@ class OperatingPointFailure(TimestepFailure):
     pass
 
 
+def run_ngspice(deck, log):
+    """Run a deck in its own folder, its output into log; return the exit code and the log's text."""
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                                stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"})
+    return result.returncode, log.read_text(errors="replace")
+
+
 def typical_header(text):
     """The corner's header with typical model sections, 27 C and 1.2 V, keeping its seed."""
     def section(match):
@@ -106,16 +114,13 @@ wrdata {record} v(vmems) v(trip) v(xdut.vdiv)
 .end
 """)
         log = self.directory / f"{name}.log"
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.directory, stdout=output,
-                                    stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"})
-        text = log.read_text(errors="replace")
-        if result.returncode != 0 and "Timestep too small; initial timepoint" in text:
+        returncode, text = run_ngspice(deck, log)
+        if returncode != 0 and "Timestep too small; initial timepoint" in text:
             raise OperatingPointFailure(f"no operating point in {deck}")
-        if result.returncode != 0 and "Timestep too small" in text:
+        if returncode != 0 and "Timestep too small" in text:
             raise TimestepFailure(f"timestep too small in {deck}")
-        if result.returncode != 0 or not record.exists():
-            raise TrimFailure(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
+        if returncode != 0 or not record.exists():
+            raise TrimFailure(f"ngspice failed on {deck} (exit {returncode}); see {log}")
         return read_record(record)
 
     def search(self, vdd):
