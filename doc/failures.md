@@ -132,3 +132,7 @@ With the second stage of four 2u/1u copies the offset before trim spanned -183 t
 ## VDIV undershoot at the CLEAR edge
 
 A refresh run of the whole macro outside CI (schematic, VMEMS at 2.9 V) shows VDIV falling to -88 mV for a few microseconds when CLEAR rises, while the parked common source stays at MIRROR. The forward bias then peaks at 266 mV at ss, 1.08 V, 70 C for about 4 us and 207 mV at fast_hot, against 0.2 V. Before the park the peaks were about 90 mV higher. VDIV is grounded by XR before the top-plate reset XT has emptied VTOP, and VTOP's fall then couples VDIV below ground. No trip error follows, because XR removes the charge before RELEASE. Four sizes of the two resets were run at ss, 1.08 V, 70 C: XT 2u/2u (-46 mV, 223 mV), XT 4u/1u (-41 mV, 218 mV), XT 4u/1u with XR 0.3u/12u (-34 mV, 211 mV) and XR 0.3u/16u (-26 mV, 204 mV). The slow XR left VDIV 3 mV low after the refresh, which is 11 mV of trip error at VMEMS. The resets are unchanged and the case stands in the pending list.
+
+## Harvest operating point fails at typical after the park
+
+With the park's NAND in the comparator, the harvest bench at typical stopped at its first time point in a CI run ("timestep too small", gmin and source stepping gave up at the VDIV well's junction). The control block's reltol of 1e-6 applies to the operating point too, and the gate tap floats between CX and CY. The same deck converged without that reltol, with VDIV and VG given as initial conditions, or with them as node sets. The bench now gives VDIV and VG as 0 V initial conditions, which is the reset state that CLEAR holds at t = 0. The next CI run gave 39, 38 and 39 cycles.
