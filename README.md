@@ -22,7 +22,7 @@ The drawn comparator (input pair mirror-symmetric at the left, each device in it
 
 ## Results
 
-All figures come from the CI run of `make check`, that is `signoff run` on `signoff/henmark_trip.toml` and on `signoff/sense_core.toml`, which printed SIGNOFF OPEN and SIGNOFF PASS. In the netlist column, "extracted core" means that the bench simulated comparator, bias_mirror and cap_array from their extraction (the array merged) and every other block from its schematic, "schematic" that it holds no drawn block, and "layout" a row of the drawn core's own configuration. The model_trip figures are the exception: they come from `signoff sim` runs of bench model at each corner, not yet from a CI run, and each is the model's trip point less the transistors' (extracted core). Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
+All figures come from the CI run of `make check`, that is `signoff run` on `signoff/henmark_trip.toml` and on `signoff/sense_core.toml`, which printed SIGNOFF OPEN and SIGNOFF PASS. In the netlist column, "extracted core" means that the bench simulated comparator, bias_mirror and cap_array from their extraction (the array merged) and every other block from its schematic, "schematic" that it holds no drawn block, and "layout" a row of the drawn core's own configuration. The model_trip figures come from the CI run at commit 5250f09, the others from the one at 4af46bb, and each model_trip figure is the model's trip point less the transistors' (extracted core). Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
 
 | row | bench | limit | typical | slow_cold | fast_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 | hysteresis | hysteresis | 20 to 60 mV | 26.5 | 25.2 | 29.7 | extracted core | met |
 | delay | delay | at most 200 us | 145 | 139 | 162 | extracted core | met |
 | input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 458 | 433 | 497 | extracted core | missed |
-| model_trip | model | within 15 mV | 0.407 | 0.384 | 2.36 | model against extracted core | met (signoff sim) |
+| model_trip | model | within 15 mV | 0.407 | 0.384 | 2.36 | model against extracted core | met |
 | logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | met |
 | logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | met |
 | logic_route, logic_setup, logic_hold | logic_flow | 0 violations, slack at least 0 |  |  |  |  | not built, pending |
@@ -58,7 +58,7 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 | tie_distance | lub (sense_core) | at most 20 um | 12.0 |  |  | layout | met |
 | wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | met |
 
-The rows from doubler_reverse down to shifter_static are the project's own, from the design review, and the last six belong to the drawn core. The planted faults (reset into IDLE, a short harvest switch, the hysteresis switches on the opposite decision, the trim array's TB2 and TB3 pins swapped in the top cell, and the two input wells merged in the layout) are all caught. A CI run took 1211 s (about 20 minutes) on eight cores. `signoff/pending` says why each open row is open.
+The rows from doubler_reverse down to shifter_static are the project's own, from the design review, and the last six belong to the drawn core. The planted faults (reset into IDLE, a short harvest switch, the hysteresis switches on the opposite decision, the trim array's TB2 and TB3 pins swapped in the top cell, and the two input wells merged in the layout) are all caught. The last CI run, with bench model, took 1365 s (about 23 minutes) on eight cores. `signoff/pending` says why each open row is open.
 
 ## Tools
 

@@ -90,7 +90,7 @@ The extracted array is simulated from `build/merged/cap_array.spice`, in which t
 
 ## Results
 
-All figures come from the CI run of `make check`, that is `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN, every failure on the pending list) and on `signoff/sense_core.toml` (SIGNOFF PASS). "Extracted core" means that comparator, bias_mirror and cap_array were simulated from their extraction (the array merged) and the other blocks from their schematic with estimated wire loads; "schematic" means that the bench holds no drawn block; "layout" marks the drawn core's own rows. The model_trip figures are the exception: they come from `signoff sim` runs of bench model at each corner, not yet from a CI run, and each is the model's trip point less the transistors' (extracted core). Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
+All figures come from the CI run of `make check`, that is `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN, every failure on the pending list) and on `signoff/sense_core.toml` (SIGNOFF PASS). "Extracted core" means that comparator, bias_mirror and cap_array were simulated from their extraction (the array merged) and the other blocks from their schematic with estimated wire loads; "schematic" means that the bench holds no drawn block; "layout" marks the drawn core's own rows. The model_trip figures come from the CI run at commit 5250f09, the others from the one at 4af46bb, and each model_trip figure is the model's trip point less the transistors' (extracted core). Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
 
 | row | bench | limit | typical | slow_cold | fast_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 | hysteresis | hysteresis | 20 to 60 mV | 26.5 | 25.2 | 29.7 | extracted core | met |
 | delay | delay | at most 200 us | 145 | 139 | 162 | extracted core | met |
 | input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 458 | 433 | 497 | extracted core | missed |
-| model_trip | model | within 15 mV | 0.407 | 0.384 | 2.36 | model against extracted core | met (signoff sim) |
+| model_trip | model | within 15 mV | 0.407 | 0.384 | 2.36 | model against extracted core | met |
 | logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | met |
 | logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | met |
 | logic_route, logic_setup, logic_hold | logic_flow | 0 violations, slack at least 0 |  |  |  |  | not built, pending |
