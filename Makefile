@@ -5,20 +5,36 @@ KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all logic layout merged snapshot seq tables test signoff sense-core pending check run vstore-sweep crossings clean
+.PHONY: all logic flow layout merged snapshot seq tables test signoff sense-core pending check run vstore-sweep crossings clean
 
 all: logic merged layout
 
 # LOGIC
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/refresh_seq/base
+FLOW_SOURCES := rtl/refresh_seq.sv $(wildcard flow/*)
+SEQ_PORTS := CLK,REFRESH,RST_N,SAMPLE,CLEAR
+
 logic: build/spice/refresh_seq.spice
+flow: $(FLOW_RESULTS)/6_final.odb
 
-build/synth/refresh_seq.v: rtl/refresh_seq.sv tools/synth_refresh_seq.tcl
-	mkdir -p build/synth
-	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c tools/synth_refresh_seq.tcl
+# The stock flow runs from an empty work folder, so no stage of an older run is reused. MAKEFLAGS
+# is dropped so that variables set on this make's command line never reach the flow.
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
+	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	env -u MAKEFLAGS -u MFLAGS make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(FLOW_WORK) FLOW_HOME=$(FLOW_HOME) > $(FLOW_WORK)/flow.log 2>&1 \
+	  || { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
+	test -f $(FLOW_RESULTS)/6_final.gds
 
-build/spice/refresh_seq.spice: build/synth/refresh_seq.v tools/netlist_to_spice.py
+$(FLOW_WORK)/refresh_seq.v: $(FLOW_RESULTS)/6_final.odb tools/write_netlist.tcl
+	FINAL_ODB=$< FINAL_NETLIST=$@ openroad -no_init -exit tools/write_netlist.tcl > $(FLOW_WORK)/write_netlist.log 2>&1 \
+	  || { cat $(FLOW_WORK)/write_netlist.log; exit 1; }
+
+build/spice/refresh_seq.spice: $(FLOW_WORK)/refresh_seq.v tools/netlist_to_spice.py
 	mkdir -p build/spice
-	$(PYTHON) tools/netlist_to_spice.py build/synth/refresh_seq.v $(CELLS_SPICE) $(LIBERTY) $@
+	$(PYTHON) tools/netlist_to_spice.py --ports $(SEQ_PORTS) $< $(CELLS_SPICE) $(LIBERTY) $@
 
 # Transistor-level check of the sequencer netlist at typical, outside sign-off
 seq: logic

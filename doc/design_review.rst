@@ -35,8 +35,8 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
    * - R5
      - The sequencer's leakage budget was below the Liberty sum of its own cells, and the stock flow adds port buffers and decap fill.
      - blocks quiescent_power
-     - Two flip-flops without QN, no port buffers, fill cells only.
-     - Liberty leakage sum of the synthesised gates printed by ``make logic`` (1.43 nW). The routed netlist and its flow are not built yet (pending ``logic_flow``).
+     - Two flip-flops without QN, drive strength 1 only, no port buffers, no clock tree buffers, fill cells only.
+     - Row ``logic_leakage`` (at most 1.5 nW) of bench ``logic_flow``: 1.474 nW, the typical-corner Liberty sum of the routed cells (two dfrbpq_1, two inv_1, three nand2_1, one nor2_1, ten fill cells at zero), from ``signoff sim signoff/henmark_trip.toml logic_flow --corner typical`` on the stock OpenROAD flow's result. The tree builder put three buf_1 (330 pW) on the two flip-flops, so the flow runs without a clock tree. The whole-macro benches simulate the routed netlist with its fill cells.
    * - R6
      - With VMEMS held at the trimmed set point the comparator state depended on the residue's sign, and a closed switch charging a lower VSTORE costs 10 nW.
      - risks quiescent_power

@@ -14,9 +14,10 @@ CELLS_SPICE = KIT / "spice" / "sg13g2_stdcell.spice"
 LIBERTY = KIT / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
-def convert(netlist, output, cells_spice=CELLS_SPICE, liberty=LIBERTY):
+def convert(netlist, output, cells_spice=CELLS_SPICE, liberty=LIBERTY, ports=None):
+    order = ["--ports", ports] if ports is not None else []
     return subprocess.run(
-        [sys.executable, str(TOOL), str(netlist), str(cells_spice), str(liberty), str(output)],
+        [sys.executable, str(TOOL), *order, str(netlist), str(cells_spice), str(liberty), str(output)],
         capture_output=True,
         text=True,
     )
@@ -29,7 +30,7 @@ def kit_subcircuit(cell):
 
 
 def instance_lines(spice):
-    return {line.split()[0]: line.split()[1:] for line in spice.splitlines() if line.startswith("X_")}
+    return {line.split()[0]: line.split()[1:] for line in spice.splitlines() if line.startswith("X")}
 
 
 def leakage(cell):
@@ -80,6 +81,42 @@ def test_leakage_is_the_liberty_sum(inv_chain):
     printed = re.fullmatch(r"leakage_nw = (\S+)\n", result.stdout)
     assert printed, result.stdout
     assert float(printed.group(1)) == pytest.approx(expected, abs=1e-4)
+
+
+# PORT ORDER
+def test_port_order_given(tmp_path):
+    output = tmp_path / "inv_chain.spice"
+    result = convert(CASES / "netlist_inv_chain.v", output, ports="Q,Y,RST_N,CLK,B[0],B[1],A")
+    assert result.returncode == 0, result.stderr
+    assert ".subckt inv_chain Q Y RST_N CLK B_0 B_1 A VDD VSS" in output.read_text().splitlines()
+
+
+@pytest.mark.parametrize("ports", ["Q,Y,RST_N,CLK,B[0],B[1]", "Q,Y,RST_N,CLK,B[0],B[1],A,Z", "Q,Y,RST_N,CLK,B[0],B[0],A"])
+def test_port_order_that_misses_or_adds_a_port_fails(tmp_path, ports):
+    output = tmp_path / "inv_chain.spice"
+    result = convert(CASES / "netlist_inv_chain.v", output, ports=ports)
+    assert result.returncode != 0
+    assert "does not match the ports of inv_chain" in result.stderr
+    assert not output.exists()
+
+
+# ROUTED NETLIST
+def test_routed_netlist_keeps_fill_cells_without_devices(tmp_path):
+    output = tmp_path / "routed.spice"
+    result = convert(CASES / "netlist_routed.v", output, ports="CLK,A,Y")
+    assert result.returncode == 0, result.stderr
+    spice = output.read_text()
+    assert ".subckt routed CLK A Y VDD VSS" in spice.splitlines()
+    instances = instance_lines(spice)
+    assert instances["XFILLER_0_0"] == ["VDD", "VSS", "sg13g2_fill_2"]
+    assert instances["XFILLER_0_2"] == ["VDD", "VSS", "sg13g2_fill_1"]
+    assert instances["Xq_0__DFF_PN0_"] == ["q_0", "CLK", "A", "A", "VDD", "VSS", "sg13g2_dfrbpq_1"]
+    for cell in ("sg13g2_fill_1", "sg13g2_fill_2"):
+        body = kit_subcircuit(cell).splitlines()
+        assert len(body) == 2 and body[1].startswith(".ends")
+        assert kit_subcircuit(cell) in spice
+    expected = (leakage("sg13g2_dfrbpq_1") + leakage("sg13g2_inv_1")) * 1e-3
+    assert float(re.fullmatch(r"leakage_nw = (\S+)\n", result.stdout).group(1)) == pytest.approx(expected, abs=1e-4)
 
 
 # BAD NETLISTS

@@ -308,8 +308,13 @@ def spice_names(names, what):
 
 
 # CONVERSION
-def convert(netlist_path, spice_path, liberty_path, output_path):
+def convert(netlist_path, spice_path, liberty_path, output_path, port_order=None):
     netlist = read_netlist(netlist_path)
+    if port_order is not None:
+        if sorted(port_order) != sorted(netlist.ports):
+            raise ConversionError(
+                f"port order {' '.join(port_order)} does not match the ports of {netlist.name}: {' '.join(netlist.ports)}")
+        netlist.ports = list(port_order)
     subcircuits = read_subcircuits(spice_path)
     liberty = read_liberty(liberty_path)
 
@@ -360,9 +365,11 @@ def main():
     parser.add_argument("cells_spice", help="kit standard-cell SPICE")
     parser.add_argument("liberty", help="Liberty file for the leakage sum")
     parser.add_argument("output", help="SPICE file to write")
+    parser.add_argument("--ports", help="comma-separated port order of the subcircuit, default the module's")
     arguments = parser.parse_args()
+    port_order = arguments.ports.split(",") if arguments.ports else None
     try:
-        leakage = convert(arguments.netlist, arguments.cells_spice, arguments.liberty, arguments.output)
+        leakage = convert(arguments.netlist, arguments.cells_spice, arguments.liberty, arguments.output, port_order)
     except ConversionError as error:
         print(f"netlist_to_spice: error: {error}", file=sys.stderr)
         sys.exit(1)

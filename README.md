@@ -14,7 +14,7 @@ henmark-trip is a trimmed nanowatt harvest controller, a hard macro on IHP SG13G
              [refresh_seq] <- CLK, REFRESH, RST_N             TRIM[3:0] -> trim switch gates
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/` on the kit's devices, and the sequencer is SystemVerilog in `rtl/`, synthesised to sg13g2 cells and simulated as transistors in the whole-macro benches. The sensing core (comparator, bias_mirror and the divider's cap_array) is drawn by `layout/sense_core.py` with gdstk from the kit's PCells, checked by DRC and LVS, and every bench that holds those cells simulates their extraction. `doc/datasheet.md` describes the design, its ports and operation, `doc/design_review.rst` the review findings and what covers each, and `doc/failures.md` the design failures met on the way. The Python model in `model/` takes its parameters from block runs of the same netlists at each corner (bench model), and the datasheet gives its equations.
+Every block is a hand-written SPICE subcircuit in `cells/` on the kit's devices, and the sequencer is SystemVerilog in `rtl/`, taken through the kit's stock OpenROAD flow (`flow/`) and simulated as transistors in the whole-macro benches from its routed netlist, fill cells included. The sensing core (comparator, bias_mirror and the divider's cap_array) is drawn by `layout/sense_core.py` with gdstk from the kit's PCells, checked by DRC and LVS, and every bench that holds those cells simulates their extraction. `doc/datasheet.md` describes the design, its ports and operation, `doc/design_review.rst` the review findings and what covers each, and `doc/failures.md` the design failures met on the way. The Python model in `model/` takes its parameters from block runs of the same netlists at each corner (bench model), and the datasheet gives its equations.
 
 The drawn comparator (input pair mirror-symmetric at the left, each device in its own n-well; load, thick-oxide stage and output logic to the right):
 
@@ -41,7 +41,9 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 | model_trip | model | within 15 mV | 0.407 | 0.384 | 2.36 | model against extracted core | met |
 | logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | met |
 | logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | met |
-| logic_route, logic_setup, logic_hold | logic_flow | 0 violations, slack at least 0 |  |  |  |  | not built, pending |
+| logic_route | logic_flow | 0 violations | 0 |  |  | routed | met |
+| logic_setup | logic_flow | at least 0 ns, slow and fast, 5% derate | 27517 |  |  | routed | met |
+| logic_hold | logic_flow | at least 0 ns, slow and fast, 5% derate | 0.0308 |  |  | routed | met |
 | doubler_reverse | doubler_dc | at most 30 pA |  | 0.0356 | 194 | schematic | missed, out of reach |
 | doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 390 | 240 | schematic | missed, out of reach |
 | doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 181 | schematic | met |
@@ -51,6 +53,7 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 | hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 25.8 to 26.9 |  |  | extracted core | met |
 | switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | schematic | met |
 | shifter_static | lshift | at most 30 pA | 0.019 to 0.0349 | 0.00681 to 0.0108 | 0.526 to 1.04 | schematic | met |
+| logic_leakage | logic_flow | at most 1.5 nW (Liberty, typical) | 1.47 |  |  | routed | met |
 | trim_lsb | array (sense_core) | 22.5 to 27.5 mV | 25.3 | 25.3 | 25.4 | layout | met |
 | tap_ratio | array (sense_core) | 0.22 to 0.30 | 0.262 | 0.261 | 0.263 | layout | met |
 | tail_current | mirror (sense_core) | 1.8 to 2.2 nA | 2.01 | 2.00 | 2.19 | layout | met |
@@ -58,7 +61,7 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 | tie_distance | lub (sense_core) | at most 20 um | 12.0 |  |  | layout | met |
 | wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | met |
 
-The rows from doubler_reverse down to shifter_static are the project's own, from the design review, and the last six belong to the drawn core. The planted faults (reset into IDLE, a short harvest switch, the hysteresis switches on the opposite decision, the trim array's TB2 and TB3 pins swapped in the top cell, and the two input wells merged in the layout) are all caught. The last CI run, with bench model, took 1365 s (about 23 minutes) on eight cores. `signoff/pending` says why each open row is open.
+The rows from doubler_reverse down to logic_leakage are the project's own, from the design review, and the last six belong to the drawn core. The planted faults (reset into IDLE, a short harvest switch, the hysteresis switches on the opposite decision, the trim array's TB2 and TB3 pins swapped in the top cell, and the two input wells merged in the layout) are all caught. The last CI run, with bench model, took 1365 s (about 23 minutes) on eight cores. `signoff/pending` says why each open row is open.
 
 ## Tools
 
@@ -74,7 +77,7 @@ On a fresh machine with the tools above:
 | `make layout` | draws the sensing core's three cells into `build/gds/`, each PCell in its own KLayout run |
 | `make merged` | extracts the drawn array and merges its parallel units into one device per plate pair (`build/merged/cap_array.spice`) |
 | `make snapshot` | the PNG of each drawn cell in `doc/` |
-| `make check` | everything CI does: builds the netlist, the layout, the merged extraction and the device tables from source, runs pytest, runs `signoff run` whole on `signoff/henmark_trip.toml` and `signoff/sense_core.toml`, and prints `signoff/pending` |
+| `make check` | everything CI does: builds the sequencer through the flow and its netlist, the layout, the merged extraction and the device tables from source, runs pytest, runs `signoff run` whole on `signoff/henmark_trip.toml` and `signoff/sense_core.toml`, and prints `signoff/pending` |
 | `signoff sim signoff/henmark_trip.toml model --corner typical` | fits the Python model to its own block runs at one corner, then prints its parameters and its trip point against the transistors' (about 2 minutes) |
 | `python3 -m model.trim_yield --mean MV --sigma MV` | the share of dies that the 4-bit trim brings within 40 mV of 3.0 V, from the offset spread at code 8 that bench trim_mc prints (mV at VMEMS) |
 | `make vstore-sweep` | the ramp with VSTORE precharged to 0, 1.5 and 2.9 V, outside CI |

@@ -25,7 +25,7 @@ henmark-trip is a nanowatt harvest controller for an electrostatic MEMS vibratio
 | comparator | bulk-driven lv PMOS pair with gates on the tap VG, each device in its own n-well; lv NMOS mirror load with a replica-biased cascode on its output side; OUT held by a thick-oxide diode at 0.25 nA; second stage of four copies of that diode against 1 nA; Schmitt trigger of thick-oxide devices and two inverters to TRIP; hysteresis current steered by the decision; tail parked in the load's diode side while VDIV is grounded | pair 0.3u/10u, load 0.5u/150u, stage 2u/4u |
 | level_shifter | static hv latch powered from VMEMS, pull-ups current-starved by their 150 um channels, power-up keeper; used for HGATE and SGATE | pull-ups 0.3u/150u and 0.15u/150u |
 | harvest_switch | one sg13_hv_pmos from VMEMS into VSTORE, well at VMEMS | 0.3u/90u, 3.17 MOhm (bench hswitch, schematic) |
-| refresh_seq | two dfrbpq_1 flip-flops and a few gates from rtl/refresh_seq.sv, synthesised by yosys and simulated as transistors | |
+| refresh_seq | two dfrbpq_1 flip-flops, two inv_1, three nand2_1 and one nor2_1 from rtl/refresh_seq.sv, through the kit's stock OpenROAD flow, simulated as transistors from the routed netlist | 14.9 x 11.3 um core |
 
 The first level shifter was a latch current-starved from switched bias banks. It held its output only by charge between edges, and the whole macro then had no operating point. The latch that replaced it is starved by channel length, not by a bias current, so its crossover current peaks at 0.28 to 0.69 uA for a few microseconds at each edge, and each edge draws 1.3 to 1.5 pC from VMEMS (bench lshift at the three corners, schematic). Two edges every 100 ms cost under 0.1 nW.
 
@@ -88,6 +88,29 @@ The sensing core is drawn by `layout/sense_core.py` (gdstk), which places the ki
 
 The extracted array is simulated from `build/merged/cap_array.spice`, in which the parallel units of each plate pair are one cap_cmim with their summed area and perimeter. The kit's cap_cmim carries a 55 mOhm series resistor in each unit, and 142 of them on the floating VDIV made the 100 ms hold drift by tens of mV in ngspice. The two input wells' junctions to the substrate are added to every bench from their drawn size (`cells/input_wells.spice`, the kit's ddnwpsub model), because the extraction carries no such device. At ff and 70 C they leak about 0.3 pA from VDIV and add about 15 fF (a one-off run of the kit's model alone at 0.8 V).
 
+## Sequencer
+
+The sequencer goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2), synthesis included, with the settings in `flow/`. `make logic` writes the final design's netlist with its fill cells and turns it into SPICE of the kit's cells, and the whole-macro benches simulate that netlist as transistors. The flow runs on one thread, so its result repeats exactly, in about a minute.
+
+- Synthesis keeps the Gray state code (no fsm pass) and may use only flip-flops without QN and cells of drive strength 1, because stronger cells leak in proportion to their size and buy nothing at 32 kHz.
+- No port buffers and no clock tree. The tree builder put three buf_1 (330 pW) on the two flip-flops, so the clock is removed while it runs and both flip-flops hang on the CLK wire. The flow reports a skew of 0.00 ns between them.
+- Hold repair aims 20 ps above zero. REFRESH into the first flip-flop has about 45 ps of hold slack at the fast corner before the derate, and a 50 ps margin made the flow add a 400 pW delay cell.
+- Empty sites take fill_1 and fill_2, which hold no devices. Decap cells break M1.b.
+
+The constraints (`flow/constraint.sdc`) time CLK at 30517.6 ns. REFRESH comes from a register on the same CLK, so its input delay runs from 0 to 3000 ns. RST_N is a false path, because after reset only one flip-flop changes on the first edge out of CLEAR, so a release too close to that edge can only add one period in CLEAR. SAMPLE and CLEAR carry 10 fF and 20 fF, and every input has 2 ns edges.
+
+Bench logic_flow reads the final design. It times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with OpenRCX parasitics and a 5% derate (early 0.95, late 1.05), and adds up the router's DRC markers, OpenROAD's antenna violations, slew, capacitance and fanout violations, and the markers of the kit's KLayout deck with its antenna rules on the final GDS. Density rules are left out of that run, because they are judged on the whole chip.
+
+| sequencer, bench logic_flow | value |
+|---|---|
+| cells | 2 dfrbpq_1, 2 inv_1, 3 nand2_1, 1 nor2_1, 10 fill |
+| core | 14.9 x 11.3 um, three rows, 82% used |
+| block with its TopMetal1 and TopMetal2 power rings | 50.6 x 50.6 um |
+| violations (routing DRC, antenna, slew, capacitance, fanout, KLayout DRC) | 0 |
+| worst setup slack | 27517 ns, slow |
+| worst hold slack | 0.0308 ns, fast, REFRESH into the first flip-flop |
+| Liberty leakage at typical | 1.474 nW |
+
 ## Results
 
 All figures come from the CI run of `make check`, that is `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN, every failure on the pending list) and on `signoff/sense_core.toml` (SIGNOFF PASS). "Extracted core" means that comparator, bias_mirror and cap_array were simulated from their extraction (the array merged) and the other blocks from their schematic with estimated wire loads; "schematic" means that the bench holds no drawn block; "layout" marks the drawn core's own rows. The model_trip figures come from the CI run at commit 5250f09, the others from the one at 4af46bb, and each model_trip figure is the model's trip point less the transistors' (extracted core). Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
@@ -109,7 +132,9 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 | model_trip | model | within 15 mV | 0.407 | 0.384 | 2.36 | model against extracted core | met |
 | logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | met |
 | logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | met |
-| logic_route, logic_setup, logic_hold | logic_flow | 0 violations, slack at least 0 |  |  |  |  | not built, pending |
+| logic_route | logic_flow | 0 violations | 0 |  |  | routed | met |
+| logic_setup | logic_flow | at least 0 ns, slow and fast, 5% derate | 27517 |  |  | routed | met |
+| logic_hold | logic_flow | at least 0 ns, slow and fast, 5% derate | 0.0308 |  |  | routed | met |
 | doubler_reverse | doubler_dc | at most 30 pA |  | 0.0356 | 194 | schematic | missed, out of reach |
 | doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 390 | 240 | schematic | missed, out of reach |
 | doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 181 | schematic | met |
@@ -119,6 +144,7 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 | hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 25.8 to 26.9 |  |  | extracted core | met |
 | switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | schematic | met |
 | shifter_static | lshift | at most 30 pA | 0.019 to 0.0349 | 0.00681 to 0.0108 | 0.526 to 1.04 | schematic | met |
+| logic_leakage | logic_flow | at most 1.5 nW (Liberty, typical) | 1.47 |  |  | routed | met |
 | trim_lsb | array (sense_core) | 22.5 to 27.5 mV | 25.3 | 25.3 | 25.4 | layout | met |
 | tap_ratio | array (sense_core) | 0.22 to 0.30 | 0.262 | 0.261 | 0.263 | layout | met |
 | tail_current | mirror (sense_core) | 1.8 to 2.2 nA | 2.01 | 2.00 | 2.19 | layout | met |
