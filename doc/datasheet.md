@@ -152,7 +152,7 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 | tie_distance | lub (sense_core) | at most 20 um | 12.0 |  |  | layout | met |
 | wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | met |
 
-The quiescent figure is the worst of codes 7, 8 and 9 (6.83, 6.60 and 6.45 nW) with VMEMS and VSTORE both held at 3.0 V, averaged over one 100 ms period with one refresh in it. The synthesised sequencer's Liberty leakage is 1.43 nW of it (`make logic`, a sum of the Liberty figures of its gates), and the bias currents (IBIAS 0.5 nA, tail 2 nA, second stage 1 nA, cascode replica and output diode 0.25 nA each, hysteresis about 57 pA) take about 5.1 nW at 1.2 V.
+The quiescent figure is the worst of codes 7, 8 and 9 (6.83, 6.60 and 6.45 nW in the CI run at 4af46bb) with VMEMS and VSTORE both held at 3.0 V, averaged over one 100 ms period with one refresh in it. It was taken with the synthesised sequencer, whose Liberty leakage is 1.43 nW. The routed sequencer sums to 1.47 nW (bench logic_flow). Outside CI, `signoff sim signoff/henmark_trip.toml quiescent --corner typical` gave 6.96 nW with the routed sequencer and 6.83 nW with the synthesised one on otherwise equal sources. In transistors the routed sequencer idles at 1.31 nA (1.57 nW) and the synthesised one at 1.20 nA (`make seq`), so the simulation sits above the Liberty sum that the 1.5 nW budget is written against. The bias currents (IBIAS 0.5 nA, tail 2 nA, second stage 1 nA, cascode replica and output diode 0.25 nA each, hysteresis about 57 pA) take about 5.1 nW at 1.2 V.
 
 The offset before trim spans -134 to +162 mV at VMEMS (3 sigma about the mean of 20 samples), inside the trim range of about +175 and -200 mV around code 8. The 20 samples chose codes 4 to 12 and trimmed to within 13.4 mV.
 
