@@ -5,7 +5,7 @@ KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all logic flow layout merged snapshot seq tables test signoff sense-core pending check run vstore-sweep crossings clean
+.PHONY: all logic flow layout merged snapshot seq tables test signoff sense-core pending check run vstore-sweep crossings harvest-sweep clean
 
 all: logic merged layout
 
@@ -132,6 +132,17 @@ crossings: logic merged layout
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner | grep -E '^(row|[a-z_]+ [a-z_]+:)' || exit 1; \
 	done; done
+
+# Model: the harvest bench's 20 periods against the transistors' figures at typical, then net power against D
+# with VSTORE held at 2.0 V. The plot is drawn from whatever the sweep wrote, failed records included, and the
+# target still fails when a record did.
+HARVEST_TRANSISTORS := --transistor-cycles 39 --transistor-gain-mv 36.72
+HARVEST_BOUNDS := --cycle-bound 0.1 --gain-bound 0.2
+harvest-sweep:
+	mkdir -p build/harvest
+	$(PYTHON) -m model.harvest bench $(HARVEST_TRANSISTORS) $(HARVEST_BOUNDS)
+	status=0; $(PYTHON) -m model.harvest sweep --output build/harvest/sweep.csv || status=$$?; \
+	$(PYTHON) -m tools.plot_harvest build/harvest/sweep.csv doc/harvest_sweep.png && exit $$status
 
 clean:
 	rm -rf build

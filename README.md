@@ -65,7 +65,7 @@ The rows from doubler_reverse down to logic_leakage are the project's own, from 
 
 ## Tools
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit in `$PDK_ROOT`, KLayout (for the kit's PCells and its DRC deck), Magic and Netgen (through `signoff`), Yosys (with its built-in read_slang), Icarus Verilog, Python 3 with pytest, NumPy, Matplotlib, gdstk and the klayout module, and `signoff`, the project's sign-off command (`signoff help`). `signoff run signoff/henmark_trip.toml` judges every row of the specification at every corner and prints a verdict as its last line, and `signoff run signoff/sense_core.toml` judges the drawn sensing core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit in `$PDK_ROOT`, KLayout (for the kit's PCells and its DRC deck), Magic and Netgen (through `signoff`), Yosys (with its built-in read_slang), Icarus Verilog, Python 3 with pytest, NumPy, SciPy, Matplotlib, gdstk and the klayout module, and `signoff`, the project's sign-off command (`signoff help`). `signoff run signoff/henmark_trip.toml` judges every row of the specification at every corner and prints a verdict as its last line, and `signoff run signoff/sense_core.toml` judges the drawn sensing core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Commands
 
@@ -81,6 +81,7 @@ On a fresh machine with the tools above:
 | `signoff sim signoff/henmark_trip.toml model --corner typical` | fits the Python model to its own block runs at one corner, then prints its parameters and its trip point against the transistors' (about 2 minutes) |
 | `python3 -m model.trim_yield --mean MV --sigma MV` | the share of dies that the 4-bit trim brings within 40 mV of 3.0 V, from the offset spread at code 8 that bench trim_mc prints (mV at VMEMS) |
 | `make vstore-sweep` | the ramp with VSTORE precharged to 0, 1.5 and 2.9 V, outside CI |
+| `make harvest-sweep` | the model's harvest bench record against the transistors' figures, then net harvested power against D (`doc/harvest_sweep.png`), outside CI |
 | `make crossings` | the shortest bench of each block at the crossings of supply, temperature and passive corners (`benches/crossings.toml`), outside CI |
 
 `.ci/run` installs the apt and pip packages it uses and calls `make check`.
