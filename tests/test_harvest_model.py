@@ -273,3 +273,17 @@ def test_garbled_sweep_table_fails(tmp_path, text):
 def test_missing_sweep_table_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_sweep(tmp_path / "absent.csv")
+
+
+def test_plot_of_a_sweep_with_a_failed_record(tmp_path):
+    from tools.plot_harvest import main as plot_main
+    rows = [{"frequency_hz": 52.0, "acceleration": 0.3, "divider_ratio": ratio, "rising_v": 0.8 * ratio,
+             "falling_v": 0.775 * ratio, "cycles": 10, "net_power_nw": power, "delivered_power_nw": power + 7.3,
+             "vmems_peak_v": 0.8 * ratio, "vmems_low_v": 0.77 * ratio, "status": "ok"}
+            for ratio, power in ((3.0, 30.0), (3.75, 40.0))]
+    rows.append({"frequency_hz": 60.5, "acceleration": 0.3, "divider_ratio": 3.3, "status": "failed: stopped"})
+    write_sweep(tmp_path / "sweep.csv", rows)
+    assert plot_main([str(tmp_path / "sweep.csv"), str(tmp_path / "sweep.png")]) == 0
+    assert (tmp_path / "sweep.png").read_bytes()[:4] == b"\x89PNG"
+    with pytest.raises(FileNotFoundError):
+        plot_main([str(tmp_path / "absent.csv"), str(tmp_path / "other.png")])

@@ -11,13 +11,15 @@ from model.harvest import read_sweep  # noqa: E402
 def plot(rows, output):
     figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
     conditions = sorted({(row["frequency_hz"], row["acceleration"]) for row in rows})
+    frequencies = sorted({frequency for frequency, _ in conditions})
+    colours = dict(zip(frequencies, plt.rcParams["axes.prop_cycle"].by_key()["color"]))
     for frequency, acceleration in conditions:
         points = sorted((row["divider_ratio"], row["net_power_nw"]) for row in rows
                         if (row["frequency_hz"], row["acceleration"]) == (frequency, acceleration)
                         and row["status"] == "ok")
         if points:
             ratios, powers = zip(*points)
-            axes.plot(ratios, powers, marker="o", markersize=3,
+            axes.plot(ratios, powers, marker="o", markersize=3, color=colours[frequency],
                       linestyle="-" if acceleration >= 0.35 else "--",
                       label=f"{frequency:g} Hz, {acceleration:g} m/s$^2$")
     failed = [row["divider_ratio"] for row in rows if row["status"] != "ok"]

@@ -255,3 +255,70 @@ The harvester lives only in the benches (`benches/mems.inc`). It is a gap-closin
 | stop | 45 um, stiffness 1000 k | limits the gap to 5 um |
 
 These values were fixed before the first harvest run and are not tuned to it.
+
+## Harvest model
+
+`model/` carries the harvest cycle as a Python model, so that records of many seconds, too long for ngspice, can be run. It follows the harvest bench element by element:
+
+- The resonator is the bench's equation of motion with the parameters above, the stops included, and C(x) = 2 eps S G / (G^2 - x^2) clamped short of the gap.
+- The doubler is held as the charges of VMEMS, P1 and P2, so that a moving C(x) conserves them and the node voltages follow from the capacitance matrix. Besides C1 and C2 (1 nF each) the matrix holds the harness's 2 pF from P1 and from P2 to ground.
+- Each diode follows I = Is (exp(V / (n Vt)) - 1).
+- The harvest switch is a triode-law PMOS with its gate at VSS, so that its current falls as VSTORE approaches VMEMS.
+- The controller closes the switch one delay after VMEMS rises through D x VREF and opens it one delay after VMEMS falls through D x (VREF - hysteresis). Each switch edge takes the level shifter's charge from VMEMS. Every 100 ms the refresh opens the switch for CLEAR and RELEASE, after which the comparator decides afresh.
+- Net power is the energy delivered into VSTORE per second, less the quiescent draw.
+
+The equations are integrated by SciPy's LSODA between the controller's events, which are located as threshold crossings.
+
+| parameter | value | source |
+|---|---|---|
+| diode | 325 mV at 200 nA, n = 1.04 | a DC run of the doubler cell at typical (schematic), outside CI. It gave 246 mV at 10 nA, 370 mV at 1 uA and 406 mV at 3 uA, and the law stays within 8 mV of it over that range. The model's diodes carry at most 0.25 uA. |
+| rising threshold | D x 0.8 V, 3.0 V at D = 3.75 | the trimmed set point |
+| hysteresis | 24.9 mV at the comparator input | bench hysteresis at typical, CI run in Results |
+| delay | 121 us for both decisions | bench delay at typical, CI run in Results |
+| switch | 3.17 MOhm at VSG 3 V and VSD 0.1 V, threshold 1.17 V | on resistance from bench hswitch at typical (CI run in Results). The threshold reproduces the same bench's discharge of 1 nF from 3.0 V into 2.0 V, 196 mV/ms at typical (a run of hswitch outside CI, schematic). |
+| edge charge | 1.38 pC from VMEMS at each switch edge | bench lshift at typical (schematic, run outside CI), the larger of its two edges |
+| quiescent draw | 7.32 nW | bench quiescent at typical, CI run in Results |
+
+The model's parameters are those of the typical corner alone, so the CI command bench harvest_model runs without corners. It prints the figures of a one-second record from the harvest bench's start (about 5 s of CPU time).
+
+### Agreement with the transistors
+
+Before any sweep the model has to reproduce the harvest bench: 20 periods at 56 Hz and 0.35 m/s^2, VSTORE on 33 nF and 100 MOhm from 2.0 V, VMEMS and P2 from 2.9 V. The bound was set before the comparison was run. The cycle count must lie within 10 % and the VSTORE gain within 20 % of the transistors' figures. `make harvest-sweep` prints both errors and stops when either misses.
+
+| figure | transistors | model | bound |
+|---|---|---|---|
+| cycles | 39 | 40 | within 10 % (met, +2.6 %) |
+| VSTORE gain (mV) | 36.72 | 37.74 | within 20 % (met, +2.8 %) |
+| charge into VSTORE (nC) | 8.41 | 8.44 | |
+| VMEMS peak (V) | 3.041 | 3.018 | |
+| P1 (V) | -3.479 to 0.292 | -3.496 to 0.295 | |
+| P2 (V) | -0.329 to 3.308 | -0.330 to 3.230 | |
+
+The transistor figures come from `signoff sim signoff/henmark_trip.toml harvest --corner typical` (sensing core extracted, the other blocks schematic) on the revision before the model. The charge into VSTORE was taken from the VSTORE waveform of a copy of that deck, as the gain plus the load's charge.
+
+Note that the VSTORE gain is the small difference between the charge delivered and the load's 7.2 nC, so 20 % of the gain is about 3 % of the charge. The first version of the model left out the 2 pF on P1 and P2 and used a linear switch. It gave 40 cycles and 55.6 mV, because without a path to ground the doubler's capacitor chain carries no current between conductions and VMEMS never sags. The transistor VMEMS sags by about 4.5 mV per ms while P1 and P2 swing.
+
+The transistors close the switch about 20 mV higher than the model (3.041 V against 3.018 V), 350 to 440 us after VMEMS passes 3.0 V. The bench runs at code 8 without trim, and on a slow ramp the comparator needs longer than the 10 mV step of the delay bench. The model keeps the trimmed set point and the step delay.
+
+### Net power against D
+
+`make harvest-sweep` runs one record for each D from 3.0 to 3.75 at 0.3 and 0.35 m/s^2, with the resonance and the drive at 52, 56 and 60.5 Hz (Q = 20 and the mass of 1 g at each). Each record lasts 10 s and is averaged over its last 9 s. VSTORE is held at 2.0 V, the harvest bench's precharge, so that every D sees the same store. VMEMS and P2 start 0.1 V below the set point. The figures below come from the model, from one run of `make harvest-sweep` at the revision that added the model (about 16 minutes of CPU time). All 36 records ran to the end, and none failed.
+
+| D | set point (V) | 52 Hz, 0.30 | 52 Hz, 0.35 | 56 Hz, 0.30 | 56 Hz, 0.35 | 60.5 Hz, 0.30 | 60.5 Hz, 0.35 |
+|---|---|---|---|---|---|---|---|
+| 3.00 | 2.40 | 31.6 | 31.9 | 34.3 | 34.5 | 3.7 | 37.6 |
+| 3.15 | 2.52 | 34.2 | 34.3 | 36.9 | 37.3 | 4.3 | 40.4 |
+| 3.30 | 2.64 | 36.5 | 36.7 | 39.4 | 39.8 | 4.8 | 43.1 |
+| 3.45 | 2.76 | 38.9 | 39.1 | 41.9 | 42.3 | 5.2 | 45.8 |
+| 3.60 | 2.88 | 41.3 | 41.6 | 44.5 | 44.9 | 5.9 | 48.5 |
+| 3.75 | 3.00 | 43.8 | 44.1 | 47.1 | 47.5 | 6.6 | 51.3 |
+
+Net power into VSTORE in nW, with drive in m/s^2.
+
+![net harvested power against D, from the model](harvest_sweep.png)
+
+- Net power rises with D at every condition, by 36 to 39 % from D = 3.0 to 3.75 wherever the mass reaches the stops. The doubler's charge per period grows with the voltage it runs at, and the draw stays at 7.32 nW.
+- While the mass runs from stop to stop the drive hardly matters (0.30 and 0.35 m/s^2 differ by at most 1 %). Power grows with frequency, because each period delivers about the same charge.
+- At 60.5 Hz and 0.30 m/s^2 the mass no longer reaches the stops. Its open-circuit amplitude is 41.5 um, and after the first second the model's stroke stays at about 41 um. The harvester then delivers only 11 to 14 nW, and 3.7 to 6.6 nW remain after the draw. This is the weakest corner of the band.
+
+The model does not cover the corners, the untrimmed trip point, the longer delay on slow ramps, the switch's back-feed diode, or diode leakage beyond the law's 1.1 pA (the kit's diode leaks 4.6 pA at 3.3 V).
