@@ -6,6 +6,7 @@ from model.blocks import BlockRunError, Blocks
 from model.delay import DelayError
 from model.droop import DroopError
 from model.fit import fit_blocks
+from model.harvest import BENCH_PERIODS, Controller, Harvester, ModelFailure, figures, run_record
 from model.hysteresis import HysteresisError
 from model.noise import NoiseError
 from model.records import RecordError
@@ -87,6 +88,16 @@ def main(argv):
         print(f"model failed: {error}", file=sys.stderr)
         return 1
     report(parameters, code, model, transistors)
+
+    harvester = Harvester(controller=Controller.from_fit(parameters, code))
+    try:
+        record = run_record(harvester, BENCH_PERIODS / harvester.drive.frequency)
+    except ModelFailure as error:
+        print(f"harvest record failed: {error}", file=sys.stderr)
+        return 1
+    print("harvest: the harvest bench's 20 periods at 56 Hz, thresholds and delay from the fitted blocks")
+    for name, value in figures(record).items():
+        print(f"harvest_{name} = {value:.6g}")
     return 0
 
 

@@ -67,14 +67,17 @@ class HarvestSwitch:
         return cls(resistance, (low + high) / 2)
 
 
+STEP_OVERDRIVE = 10e-3  # V, the delay row's step
+
+
 @dataclass(frozen=True)
 class Controller:
     divider_ratio: float = 3.75  # D
     reference: float = 0.8  # V, VREF
-    hysteresis: float = 24.9e-3  # V at the comparator input
-    delay: float = 121e-6  # s, either decision to the harvest switch
+    hysteresis: float = 26.5e-3  # V at the comparator input
+    delay: float = 145e-6  # s, either decision to the harvest switch
     switch: HarvestSwitch = field(default_factory=lambda: HarvestSwitch.from_bench(3.17e6, 196.0))
-    draw: float = 7.32e-9  # W, quiescent
+    draw: float = 6.96e-9  # W, quiescent
     edge_charge: float = 1.38e-12  # C from VMEMS at each HGATE edge
     refresh_period: float = 0.1  # s
     refresh_blank: float = 2 / 32768  # s, CLEAR and RELEASE
@@ -92,6 +95,14 @@ class Controller:
             raise ValueError("Controller.hysteresis must be smaller than the reference")
         if self.refresh_blank >= self.refresh_period:
             raise ValueError("Controller.refresh_blank must be shorter than the refresh period")
+
+    @classmethod
+    def from_fit(cls, parameters, code):
+        """Thresholds and delay from the comparator's fitted block runs, the rest at their typical figures."""
+        rise = parameters.rise_delay.step(STEP_OVERDRIVE) + parameters.shifter_rise
+        fall = parameters.fall_delay.step(STEP_OVERDRIVE) + parameters.shifter_fall
+        return cls(divider_ratio=parameters.trim.at(code).ratio, reference=parameters.rising,
+                   hysteresis=parameters.hysteresis, delay=(rise + fall) / 2)
 
     @property
     def rising_threshold(self):

@@ -6,7 +6,11 @@ import pytest
 from model.doubler import Diode, Doubler
 from model.harvest import (SWEEP_COLUMNS, Controller, Harvester, HarvestSwitch, Record, Start, Storage, compare_bench,
                            derivatives, initial_state, main, node_voltages, observe, read_sweep, run_record, write_sweep)
+from model.delay import Delay
+from model.droop import Divider
+from model.fit import Parameters
 from model.mems import Drive, Resonator
+from model.trim_step import Trim, TrimError
 
 PICO = 1e-12
 MICRO = 1e-6
@@ -148,10 +152,32 @@ def test_switch_figures_out_of_reach_fail(figures):
 
 # CONTROLLER
 def test_thresholds_follow_the_divider():
-    assert Controller().rising_threshold == pytest.approx(3.0)
-    assert Controller().falling_threshold == pytest.approx(3.0 - 3.75 * 24.9e-3)
-    assert Controller(divider_ratio=3.0).rising_threshold == pytest.approx(2.4)
-    assert Controller(divider_ratio=3.0).falling_threshold == pytest.approx(2.4 - 3.0 * 24.9e-3)
+    assert Controller(hysteresis=24.9e-3).rising_threshold == pytest.approx(3.0)
+    assert Controller(hysteresis=24.9e-3).falling_threshold == pytest.approx(3.0 - 3.75 * 24.9e-3)
+    assert Controller(divider_ratio=3.0, hysteresis=24.9e-3).rising_threshold == pytest.approx(2.4)
+    assert Controller(divider_ratio=3.0, hysteresis=24.9e-3).falling_threshold == pytest.approx(2.4 - 3.0 * 24.9e-3)
+
+
+def fitted(rise_fixed, fall_fixed):
+    dividers = {8: Divider(3.6, 2.9, 0.8, 0.8, 0.0, 0.9, 0.0),
+                9: Divider(3.7, 2.9, 0.8, 0.8, 0.0, 0.9, 0.0)}
+    return Parameters(vref=0.8, offset=4e-3, hysteresis=30e-3, rise_delay=Delay(rise_fixed, 0.0),
+                      fall_delay=Delay(fall_fixed, 0.0), shifter_rise=10e-6, shifter_fall=20e-6,
+                      trim=Trim(dividers), input_noise=0.0)
+
+
+def test_controller_from_fitted_blocks():
+    controller = Controller.from_fit(fitted(100e-6, 300e-6), 8)
+    assert controller.divider_ratio == pytest.approx(3.6)
+    assert controller.reference == pytest.approx(0.8 + 4e-3 + 15e-3)
+    assert controller.hysteresis == pytest.approx(30e-3)
+    assert controller.delay == pytest.approx(215e-6)
+    assert controller.rising_threshold == pytest.approx(3.6 * 0.819)
+    assert controller.falling_threshold == pytest.approx(3.6 * 0.789)
+    assert Controller.from_fit(fitted(300e-6, 100e-6), 8).delay == pytest.approx(215e-6)
+    assert Controller.from_fit(fitted(100e-6, 300e-6), 9).divider_ratio == pytest.approx(3.7)
+    with pytest.raises(TrimError):
+        Controller.from_fit(fitted(100e-6, 300e-6), 16)
 
 
 def small_mems_discharge(edge_charge):
