@@ -136,3 +136,7 @@ A refresh run of the whole macro outside CI (schematic, VMEMS at 2.9 V) shows VD
 ## Harvest operating point fails at typical after the park
 
 With the park's NAND in the comparator, the harvest bench at typical stopped at its first time point in a CI run ("timestep too small", gmin and source stepping gave up at the VDIV well's junction). The control block's reltol of 1e-6 applies to the operating point too, and the gate tap floats between CX and CY. The same deck converged without that reltol, with VDIV and VG given as initial conditions, or with them as node sets. The bench now gives VDIV and VG as 0 V initial conditions, which is the reset state that CLEAR holds at t = 0. The next CI run gave 39, 38 and 39 cycles.
+
+## Stretch rows out of reach
+
+The noise stretch row (300 uV) needs an input pair about 4 um wide, and at that width the pair's junctions inject 8.1 pA into VDIV at fast_hot against the injection row's 1 pA (schematic runs in the record "Input pair against the noise stretch row"). The quiescent stretch row (5 nW) sits below the floor of about 4.95 nW that the fixed tail and bench currents, the sequencer and the VMEMS draw leave before the second stage draws anything (record "Bias currents against the quiescent stretch row"). Both stay printed as missed. The design keeps its pair and bias currents.
