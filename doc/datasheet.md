@@ -68,7 +68,25 @@ The comparator runs throughout. CLEAR grounds VDIV and the gate tap VG together.
 
 With VSTORE at or above the falling threshold the switch stays closed, which is the storage-full state. The load must keep VSTORE below it. With VSTORE above VMEMS, charge flows back through the switch's drain-to-well diode, a small loss that breaks no row.
 
-Production trim ramps VMEMS at codes 8 and 12, reads the trip point from TRIP, and picks the code nearest 3.0 V from the step between the two (trim/, run by the trim_mc and trip benches).
+
+## Trim program
+
+Each die is trimmed once, at test, at 27 C with VDD at 1.2 V, VREF at 0.8 V and IBIAS at 0.5 nA. TRIM[3:0] is then held static by the system (fuses or a register outside the macro). The program is the one that `trim/production.py` runs on the transistors in the benches trim_mc and trip.
+
+1. Set TRIM to 8 and hold VMEMS at 2.75 V through one refresh (OPEN, CLEAR, RELEASE, IDLE), then for 1 ms.
+2. Ramp VMEMS at 5 V/s to 3.3 V and take VMEMS at the rising edge of TRIP.
+3. Repeat both steps at code 12.
+4. Take the step per code from the two trip points, predict the trip point of every code on that line, and program the code whose prediction lies nearest 3.0 V.
+
+| trim figure | value | source |
+|---|---|---|
+| step at VMEMS | 25.3 mV a code (22.5 to 27.5 mV allowed) | bench array, sensing core layout, CI run |
+| range about code 8 | -200 to +175 mV of offset at VMEMS | codes 0 to 15 at 25 mV a step |
+| offset before trim | -134 to +162 mV, 3 sigma | bench trim_mc, 20 mismatch samples, extracted core, CI run |
+| trip point after trim | within 13.4 mV of 3.0 V, codes 4 to 12 | bench trim_mc, same run |
+| dies trimmed to within 40 mV | 0.999996 | `python3 -m model.trim_yield` on the spread above |
+
+A code higher by one adds one unit of capacitance from VDIV to ground, so it raises the divider ratio and the trip point. The trip point read on the ramp lies past the static threshold by the comparator's lag on that ramp, about 2 mV at VDIV (section Python model), and the trim takes the lag in with the offset.
 
 ## Layout
 
@@ -273,13 +291,13 @@ The equations are integrated by SciPy's LSODA between the controller's events, w
 |---|---|---|
 | diode | 325 mV at 200 nA, n = 1.04 | a DC run of the doubler cell at typical (schematic), outside CI. It gave 246 mV at 10 nA, 370 mV at 1 uA and 406 mV at 3 uA, and the law stays within 8 mV of it over that range. The model's diodes carry at most 0.25 uA. |
 | rising threshold | D x 0.8 V, 3.0 V at D = 3.75 | the trimmed set point |
-| hysteresis | 24.9 mV at the comparator input | bench hysteresis at typical, CI run in Results |
-| delay | 121 us for both decisions | bench delay at typical, CI run in Results |
+| hysteresis | 26.5 mV at the comparator input | bench hysteresis at typical, CI run in Results |
+| delay | 145 us for both decisions | bench delay at typical, CI run in Results |
 | switch | 3.17 MOhm at VSG 3 V and VSD 0.1 V, threshold 1.17 V | on resistance from bench hswitch at typical (CI run in Results). The threshold reproduces the same bench's discharge of 1 nF from 3.0 V into 2.0 V, 196 mV/ms at typical (a run of hswitch outside CI, schematic). |
 | edge charge | 1.38 pC from VMEMS at each switch edge | bench lshift at typical (schematic, run outside CI), the larger of its two edges |
-| quiescent draw | 7.32 nW | bench quiescent at typical, CI run in Results |
+| quiescent draw | 6.96 nW | bench quiescent at typical with the routed sequencer (run outside CI, sensing core extracted) |
 
-The model's parameters are those of the typical corner alone, so the CI command bench harvest_model runs without corners. It prints the figures of a one-second record from the harvest bench's start (about 5 s of CPU time).
+These are the model's own defaults, used by `make harvest-sweep`. In CI the bench model runs the harvest bench's 20 periods once at each corner, after its fit. There the rising threshold, the divider ratio at the trimmed code, the hysteresis and the delay (the mean of both edges at 10 mV, to the switch gate) come from the block runs at that corner, and the other parameters keep the values above. At typical it gave 40 cycles, 37.3 mV of VSTORE gain and 40.6 nW net (`signoff sim signoff/henmark_trip.toml model --corner typical`, run outside CI).
 
 ### Agreement with the transistors
 
@@ -288,13 +306,11 @@ Before any sweep the model has to reproduce the harvest bench: 20 periods at 56 
 | figure | transistors | model | bound |
 |---|---|---|---|
 | cycles | 39 | 40 | within 10 % (met, +2.6 %) |
-| VSTORE gain (mV) | 36.72 | 37.74 | within 20 % (met, +2.8 %) |
-| charge into VSTORE (nC) | 8.41 | 8.44 | |
-| VMEMS peak (V) | 3.041 | 3.018 | |
-| P1 (V) | -3.479 to 0.292 | -3.496 to 0.295 | |
-| P2 (V) | -0.329 to 3.308 | -0.330 to 3.230 | |
+| VSTORE gain (mV) | 36.72 | 37.05 | within 20 % (met, +0.9 %) |
+| charge into VSTORE (nC) | 8.41 | 8.42 | |
+| VMEMS peak (V) | 3.041 | 3.020 | |
 
-The transistor figures come from `signoff sim signoff/henmark_trip.toml harvest --corner typical` (sensing core extracted, the other blocks schematic) on the revision before the model. The charge into VSTORE was taken from the VSTORE waveform of a copy of that deck, as the gain plus the load's charge.
+The model figures come from the run of `make harvest-sweep` below. The transistor figures come from `signoff sim signoff/henmark_trip.toml harvest --corner typical` (sensing core extracted, the other blocks schematic) on the revision before the tail park, whose comparator had 24.9 mV of hysteresis and 121 us of delay. The CI runs since then give 39 cycles at typical as well. The charge into VSTORE was taken from the VSTORE waveform of a copy of that deck, as the gain plus the load's charge.
 
 Note that the VSTORE gain is the small difference between the charge delivered and the load's 7.2 nC, so 20 % of the gain is about 3 % of the charge. The first version of the model left out the 2 pF on P1 and P2 and used a linear switch. It gave 40 cycles and 55.6 mV, because without a path to ground the doubler's capacitor chain carries no current between conductions and VMEMS never sags. The transistor VMEMS sags by about 4.5 mV per ms while P1 and P2 swing.
 
@@ -302,23 +318,35 @@ The transistors close the switch about 20 mV higher than the model (3.041 V agai
 
 ### Net power against D
 
-`make harvest-sweep` runs one record for each D from 3.0 to 3.75 at 0.3 and 0.35 m/s^2, with the resonance and the drive at 52, 56 and 60.5 Hz (Q = 20 and the mass of 1 g at each). Each record lasts 10 s and is averaged over its last 9 s. VSTORE is held at 2.0 V, the harvest bench's precharge, so that every D sees the same store. VMEMS and P2 start 0.1 V below the set point. The figures below come from the model, from one run of `make harvest-sweep` at the revision that added the model (about 16 minutes of CPU time). All 36 records ran to the end, and none failed.
+`make harvest-sweep` runs one record for each D from 3.0 to 3.75 at 0.3 and 0.35 m/s^2, with the resonance and the drive at 52, 56 and 60.5 Hz (Q = 20 and the mass of 1 g at each). Each record lasts 10 s and is averaged over its last 9 s. VSTORE is held at 2.0 V, the harvest bench's precharge, so that every D sees the same store. VMEMS and P2 start 0.1 V below the set point. The figures below come from the model, from one run of `make harvest-sweep` with the defaults above (14 minutes of CPU time). All 36 records ran to the end, and none failed.
 
 | D | set point (V) | 52 Hz, 0.30 | 52 Hz, 0.35 | 56 Hz, 0.30 | 56 Hz, 0.35 | 60.5 Hz, 0.30 | 60.5 Hz, 0.35 |
 |---|---|---|---|---|---|---|---|
-| 3.00 | 2.40 | 31.6 | 31.9 | 34.3 | 34.5 | 3.7 | 37.6 |
-| 3.15 | 2.52 | 34.2 | 34.3 | 36.9 | 37.3 | 4.3 | 40.4 |
-| 3.30 | 2.64 | 36.5 | 36.7 | 39.4 | 39.8 | 4.8 | 43.1 |
-| 3.45 | 2.76 | 38.9 | 39.1 | 41.9 | 42.3 | 5.2 | 45.8 |
-| 3.60 | 2.88 | 41.3 | 41.6 | 44.5 | 44.9 | 5.9 | 48.5 |
-| 3.75 | 3.00 | 43.8 | 44.1 | 47.1 | 47.5 | 6.6 | 51.3 |
+| 3.00 | 2.40 | 31.8 | 32.1 | 34.5 | 34.7 | 4.0 | 37.8 |
+| 3.15 | 2.52 | 34.4 | 34.5 | 37.1 | 37.5 | 4.6 | 40.6 |
+| 3.30 | 2.64 | 36.7 | 36.8 | 39.6 | 40.0 | 5.4 | 43.3 |
+| 3.45 | 2.76 | 39.0 | 39.2 | 42.1 | 42.4 | 6.0 | 45.9 |
+| 3.60 | 2.88 | 41.4 | 41.7 | 44.6 | 45.0 | 6.5 | 48.6 |
+| 3.75 | 3.00 | 43.8 | 44.1 | 47.1 | 47.5 | 7.0 | 51.3 |
 
 Net power into VSTORE in nW, with drive in m/s^2.
 
 ![net harvested power against D, from the model](harvest_sweep.png)
 
-- Net power rises with D at every condition, by 36 to 39 % from D = 3.0 to 3.75 wherever the mass reaches the stops. The doubler's charge per period grows with the voltage it runs at, and the draw stays at 7.32 nW.
+- Net power rises with D at every condition, by 36 to 38 % from D = 3.0 to 3.75 wherever the mass reaches the stops. The doubler's charge per period grows with the voltage it runs at, and the draw stays at 6.96 nW.
 - While the mass runs from stop to stop the drive hardly matters (0.30 and 0.35 m/s^2 differ by at most 1 %). Power grows with frequency, because each period delivers about the same charge.
-- At 60.5 Hz and 0.30 m/s^2 the mass no longer reaches the stops. Its open-circuit amplitude is 41.5 um, and after the first second the model's stroke stays at about 41 um. The harvester then delivers only 11 to 14 nW, and 3.7 to 6.6 nW remain after the draw. This is the weakest corner of the band.
+- At 60.5 Hz and 0.30 m/s^2 the mass no longer reaches the stops. Its open-circuit amplitude is 41.5 um, and after the first second the model's stroke stays at about 41 um. The harvester then delivers only 11 to 14 nW, and 4.0 to 7.0 nW remain after the draw. This is the weakest corner of the band.
+
+### Against the reference design
+
+Holguin et al., "Analysis and Design of a Self-Powered VEH System Based on ULP Comparator" (section Circuit Optimization), report 65.45 nW of output at 0.35 m/s^2 and 53.5 Hz from their gap-closing MEMS with a rectifier-with-feedback charge pump, and give the controller's draw separately as about 7 nW at 1 V. Their power peaks for D between 3 and 3.75, and they advise the highest D that the comparator's input allows.
+
+| figure | reference design | henmark-trip, model |
+|---|---|---|
+| output at 0.35 m/s^2 | 65.45 nW at 53.5 Hz | 51.1 nW delivered and 44.1 nW net at 52 Hz, 54.5 nW delivered and 47.5 nW net at 56 Hz (D = 3.75) |
+| controller draw | about 7 nW at 1 V | 6.96 nW at 1.2 V (bench quiescent at typical, sensing core extracted) |
+| best D | 3 to 3.75, highest preferred | rises to 3.75 at every condition of the sweep |
+
+The model's figures come from the sweep above. Its harvester (mass, damping, gap, stops and area) was set before the first harvest run and was not fitted to the reference's figure, and its store is held at 2.0 V behind a switch of 3.17 MOhm. We have not traced the remaining 15 to 20 % between the delivered power and the reference's output to any one of these differences.
 
 The model does not cover the corners, the untrimmed trip point, the longer delay on slow ramps, the switch's back-feed diode, or diode leakage beyond the law's 1.1 pA (the kit's diode leaks 4.6 pA at 3.3 V).
