@@ -81,7 +81,7 @@ Each die is trimmed once, at test, at 27 C with VDD at 1.2 V, VREF at 0.8 V and 
 | trim figure | value | source |
 |---|---|---|
 | step at VMEMS | 25.3 mV a code (22.5 to 27.5 mV allowed) | bench array, sensing core layout, CI run |
-| range about code 8 | -200 to +175 mV of offset at VMEMS | codes 0 to 15 at 25 mV a step |
+| shift of the trip point from code 8 | -200 to +175 mV | codes 0 to 15 at 25 mV a step |
 | offset before trim | -134 to +162 mV, 3 sigma | bench trim_mc, 20 mismatch samples, extracted core, CI run |
 | trip point after trim | within 13.4 mV of 3.0 V, codes 4 to 12 | bench trim_mc, same run |
 | dies trimmed to within 40 mV | 0.999996 | `python3 -m model.trim_yield` on the spread above |
@@ -230,7 +230,7 @@ Parameters and results of bench model (`signoff sim` runs, sensing core extracte
 | transistors' trip point (V) | 2.9916 | 2.9920 | 3.0231 |
 | model_trip, model less transistors (mV) | 0.41 | 0.38 | 2.36 |
 
-The droop at fast_hot raises the trip point by about 20 mV over the 57 ms between the sample and the decision, so a model without it would miss model_trip there. The delays at 10 mV are counted from the static threshold, and the slower edge lies 48 to 64 us above the delay row's figures (121, 116 and 132 us). The delay bench counts its 10 mV from a threshold found on its own 2 mV/ms triangle, which already lies about 2 mV past the static one, and counted that way the model's rising delay at typical is about 140 us. We have not reconciled the rest of the difference, which lies between the two set-ups (the delay bench steps 8 ms after its CLEAR, bench model 6 ms after). The noise is the pair's .noise at its balance, and no transient noise run stands behind it.
+The holds were run once more at a fifth of their maximum step (10 us in place of 50 us, `signoff sim` of bench model outside CI, extracted core). The droop at typical read +3.3 and +3.7 mV/s in place of +2.9 and +4.0 mV/s, and model_trip moved from 0.41 to 0.43 mV at typical and from 0.38 to 0.88 mV at slow_cold. The droop at fast_hot raises the trip point by about 20 mV over the 57 ms between the sample and the decision, so a model without it would miss model_trip there. The delays at 10 mV are counted from the static threshold, and the slower edge lies 48 to 64 us above the delay row's figures (121, 116 and 132 us). The delay bench counts its 10 mV from a threshold found on its own 2 mV/ms triangle, which already lies about 2 mV past the static one, and counted that way the model's rising delay at typical is about 140 us. We have not reconciled the rest of the difference, which lies between the two set-ups (the delay bench steps 8 ms after its CLEAR, bench model 6 ms after). The noise is the pair's .noise at its balance, and no transient noise run stands behind it.
 
 ### Trim yield
 
