@@ -1,11 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/henmark_trip.toml
 CORE_CONFIG := signoff/sense_core.toml
+DOUBLER_CONFIG := signoff/doubler.toml
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all logic flow layout merged snapshot seq tables test signoff sense-core pending check run vstore-sweep crossings harvest-sweep clean
+.PHONY: all logic flow layout merged snapshot seq tables test signoff sense-core doubler pending check run vstore-sweep crossings harvest-sweep clean
 
 all: logic merged layout
 
@@ -72,6 +73,25 @@ $(CORE_CELLS:%=build/gds/%.gds): build/gds/%.gds: build/pcell/%.done $(CORE_SCRI
 
 build/gds/comparator.gds: cells/comparator.spice
 
+# DOUBLER LAYOUT
+DOUBLER_SCRIPTS := layout/doubler_cell.py layout/shapes.py
+layout: build/gds/doubler.gds
+
+build/pcell/doubler.list: $(DOUBLER_SCRIPTS)
+	mkdir -p build/pcell
+	$(PYTHON) layout/doubler_cell.py --list > $@.new
+	if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+build/pcell/doubler.done: build/pcell/doubler.list layout/pcell.py | build/pcell/comparator.done
+	while read name kind parameters; do \
+	  KLAYOUT_PATH=$(KLAYOUT_KIT) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache PCELL=$$kind \
+	  PCELL_PARAMS="$$parameters" PCELL_GDS=build/pcell/$$name.gds klayout -zz -r layout/pcell.py || exit 1; \
+	done < $<
+	touch $@
+
+build/gds/doubler.gds: build/pcell/doubler.done $(DOUBLER_SCRIPTS) cells/doubler.spice cells/doubler_wells.spice
+	$(PYTHON) layout/doubler_cell.py --pcells build/pcell --output build/gds
+
 # Parallel units merged into one device per plate pair, so VDIV holds in long transients.
 merged: build/merged/cap_array.spice
 
@@ -81,11 +101,12 @@ build/extracted/cap_array.spice: build/gds/cap_array.gds cells/cap_array.spice
 build/merged/cap_array.spice: build/extracted/cap_array.spice tools/merge_units.py
 	$(PYTHON) tools/merge_units.py $< $@
 
-snapshot: $(CORE_CELLS:%=doc/%.png)
+snapshot: $(CORE_CELLS:%=doc/%.png) doc/doubler.png
 
 doc/cap_array.png: SNAPSHOT_SIZE = 900x540
 doc/bias_mirror.png: SNAPSHOT_SIZE = 480x480
 doc/comparator.png: SNAPSHOT_SIZE = 1000x200
+doc/doubler.png: SNAPSHOT_SIZE = 480x340
 
 doc/%.png: build/gds/%.gds layout/snapshot.py
 	KLAYOUT_PATH=$(KLAYOUT_KIT) SNAPSHOT_GDS=$< SNAPSHOT_PNG=$@ SNAPSHOT_SIZE=$(SNAPSHOT_SIZE) klayout -zz -r layout/snapshot.py
@@ -102,9 +123,13 @@ test: logic
 signoff: logic merged layout
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
+	signoff run $(DOUBLER_CONFIG)
 
 sense-core: merged layout
 	signoff run $(CORE_CONFIG)
+
+doubler: build/gds/doubler.gds
+	signoff run $(DOUBLER_CONFIG)
 
 pending:
 	@echo "signoff/pending:"
@@ -113,6 +138,7 @@ pending:
 # The pending list is printed whatever the verdict, and the verdict decides the exit code.
 check: tables test merged layout
 	status=0; signoff run $(CONFIG) || status=$$?; signoff run $(CORE_CONFIG) || status=$$?; \
+	signoff run $(DOUBLER_CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # WHOLE MACRO AT TYPICAL

@@ -71,7 +71,7 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
      - The doubler's ground diode D1 pulls its cathode and n-well about 0.35 V below the substrate in every series phase, and the injected electrons can be collected by the comparator's input well on floating VDIV. ngspice has no path between separate devices.
      - risks trip_corners
      - D1 is placed away from the sensing core inside an n-well collector ring tied to VMEMS and substrate ties; the P1 and P2 pin ranges include their negative swings.
-     - Not built yet: the doubler layout and the budget of the collected current (pending ``doubler_layout``). The datasheet gives P2 down to -0.4 V and P1 down to -3.6 V, from the harvest bench.
+     - Configuration ``signoff/doubler.toml`` (kind analog): DRC and LVS of the drawn doubler, D1 inside a substrate tie ring and an n-well collector ring on VMEMS, benches ``doubler_dc`` and ``doubler_pump`` on its extraction, and row ``collected_share`` (bench ``doubler_well``), which holds the D1 well's junction current at P2 = -0.39 V to 1 % of D1's own current: 0.455 % at fast_hot (extracted doubler, run outside CI). The whole-macro benches still hold the doubler's schematic, the path from the ring to the core is not simulated, and the macro's floorplan, which must keep D1 away from the core, is not drawn yet. The datasheet gives P2 down to -0.4 V and P1 down to -3.6 V, from the harvest bench.
    * - S4
      - Power and delay are judged on the schematic, although the requirements judge them with the sensing core extracted; 10 fF of wiring on the first stage's output adds about 50 us.
      - risks quiescent_power, delay

@@ -14,7 +14,7 @@ henmark-trip is a trimmed nanowatt harvest controller, a hard macro on IHP SG13G
              [refresh_seq] <- CLK, REFRESH, RST_N             TRIM[3:0] -> trim switch gates
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/` on the kit's devices, and the sequencer is SystemVerilog in `rtl/`, taken through the kit's stock OpenROAD flow (`flow/`) and simulated as transistors in the whole-macro benches from its routed netlist, fill cells included. The sensing core (comparator, bias_mirror and the divider's cap_array) is drawn by `layout/sense_core.py` with gdstk from the kit's PCells, checked by DRC and LVS, and every bench that holds those cells simulates their extraction. `doc/datasheet.md` describes the design, its ports and operation, `doc/design_review.rst` the review findings and what covers each, and `doc/failures.md` the design failures met on the way. The Python model in `model/` takes its parameters from block runs of the same netlists at each corner (bench model), and the datasheet gives its equations.
+Every block is a hand-written SPICE subcircuit in `cells/` on the kit's devices, and the sequencer is SystemVerilog in `rtl/`, taken through the kit's stock OpenROAD flow (`flow/`) and simulated as transistors in the whole-macro benches from its routed netlist, fill cells included. The sensing core (comparator, bias_mirror and the divider's cap_array) is drawn by `layout/sense_core.py` with gdstk from the kit's PCells, checked by DRC and LVS, and every bench that holds those cells simulates their extraction. The doubler is drawn by `layout/doubler_cell.py`, with its ground diode inside a substrate tie ring and an n-well collector ring on VMEMS. Its own configuration simulates its extraction, while the whole-macro benches still hold its schematic (see `signoff/pending`). `doc/datasheet.md` describes the design, its ports and operation, `doc/design_review.rst` the review findings and what covers each, and `doc/failures.md` the design failures met on the way. The Python model in `model/` takes its parameters from block runs of the same netlists at each corner (bench model), and the datasheet gives its equations.
 
 The drawn comparator (input pair mirror-symmetric at the left, each device in its own n-well; load, thick-oxide stage and output logic to the right):
 
@@ -61,11 +61,11 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 | tie_distance | lub (sense_core) | at most 20 um | 12.0 |  |  | layout | met |
 | wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | met |
 
-The rows from doubler_reverse down to logic_leakage are the project's own, from the design review, and the last six belong to the drawn core. The planted faults (reset into IDLE, a short harvest switch, the hysteresis switches on the opposite decision, the trim array's TB2 and TB3 pins swapped in the top cell, and the two input wells merged in the layout) are all caught. The last CI run, with bench model, took 1365 s (about 23 minutes) on eight cores. `signoff/pending` says why each open row is open.
+The rows from doubler_reverse down to logic_leakage are the project's own, from the design review, and the last six belong to the drawn core. The planted faults (reset into IDLE, a short harvest switch, the hysteresis switches on the opposite decision, the trim array's TB2 and TB3 pins swapped in the top cell, and the two input wells merged in the layout) are all caught. The last CI run, with bench model, took 1365 s (about 23 minutes) on eight cores. `signoff/pending` says why each open row is open. The doubler layout came after that run. Its own configuration has not run in CI yet, and the figures of a run outside CI are in the datasheet (Doubler layout).
 
 ## Tools
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit in `$PDK_ROOT`, KLayout (for the kit's PCells and its DRC deck), Magic and Netgen (through `signoff`), Yosys (with its built-in read_slang), Icarus Verilog, Python 3 with pytest, NumPy, SciPy, Matplotlib, gdstk and the klayout module, and `signoff`, the project's sign-off command (`signoff help`). `signoff run signoff/henmark_trip.toml` judges every row of the specification at every corner and prints a verdict as its last line, and `signoff run signoff/sense_core.toml` judges the drawn sensing core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit in `$PDK_ROOT`, KLayout (for the kit's PCells and its DRC deck), Magic and Netgen (through `signoff`), Yosys (with its built-in read_slang), Icarus Verilog, Python 3 with pytest, NumPy, SciPy, Matplotlib, gdstk and the klayout module, and `signoff`, the project's sign-off command (`signoff help`). `signoff run signoff/henmark_trip.toml` judges every row of the specification at every corner and prints a verdict as its last line, `signoff run signoff/sense_core.toml` judges the drawn sensing core, and `signoff run signoff/doubler.toml` the drawn doubler. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Commands
 
@@ -74,10 +74,10 @@ On a fresh machine with the tools above:
 | command | what it does |
 |---|---|
 | `make run` | builds the sequencer netlist, then runs the whole macro at typical, the ramp and the 20-period harvest, and prints their figures |
-| `make layout` | draws the sensing core's three cells into `build/gds/`, each PCell in its own KLayout run |
+| `make layout` | draws the sensing core's three cells and the doubler into `build/gds/`, each PCell in its own KLayout run |
 | `make merged` | extracts the drawn array and merges its parallel units into one device per plate pair (`build/merged/cap_array.spice`) |
 | `make snapshot` | the PNG of each drawn cell in `doc/` |
-| `make check` | everything CI does: builds the sequencer through the flow and its netlist, the layout, the merged extraction and the device tables from source, runs pytest, runs `signoff run` whole on `signoff/henmark_trip.toml` and `signoff/sense_core.toml`, and prints `signoff/pending` |
+| `make check` | everything CI does: builds the sequencer through the flow and its netlist, the layout, the merged extraction and the device tables from source, runs pytest, runs `signoff run` whole on `signoff/henmark_trip.toml`, `signoff/sense_core.toml` and `signoff/doubler.toml`, and prints `signoff/pending` |
 | `signoff sim signoff/henmark_trip.toml model --corner typical` | fits the Python model to its own block runs at one corner, then prints its parameters and its trip point against the transistors' (about 2 minutes) |
 | `python3 -m model.trim_yield --mean MV --sigma MV` | the share of dies that the 4-bit trim brings within 40 mV of 3.0 V, from the offset spread at code 8 that bench trim_mc prints (mV at VMEMS) |
 | `make vstore-sweep` | the ramp with VSTORE precharged to 0, 1.5 and 2.9 V, outside CI |

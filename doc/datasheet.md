@@ -46,7 +46,7 @@ The first level shifter was a latch current-starved from switched bias banks. It
 | RST_N | in | 1.2 V CMOS | asynchronous reset, active low |
 | TRIP | out | 1.2 V CMOS | comparator decision, for production trim and status |
 
-The P1 and P2 ranges are those printed by the harvest bench at the three corners (CI run, sensing core extracted), rounded outwards. P2 rises one diode drop above VMEMS while the doubler delivers charge. P2 and the n-well of the doubler's ground diode go up to 0.4 V below the substrate in every series phase, so that diode needs its own substrate ties and an n-well collector ring away from the sensing core.
+The P1 and P2 ranges are those printed by the harvest bench at the three corners (CI run, sensing core extracted), rounded outwards. P2 rises one diode drop above VMEMS while the doubler delivers charge. P2 and the n-well of the doubler's ground diode go up to 0.4 V below the substrate in every series phase, so that diode is drawn inside its own substrate tie ring and an n-well collector ring (see Doubler layout).
 
 CLK and REFRESH must follow two rules, and CLK may be stopped at any other time:
 
@@ -105,6 +105,36 @@ The sensing core is drawn by `layout/sense_core.py` (gdstk), which places the ki
 ![comparator](comparator.png)
 
 The extracted array is simulated from `build/merged/cap_array.spice`, in which the parallel units of each plate pair are one cap_cmim with their summed area and perimeter. The kit's cap_cmim carries a 55 mOhm series resistor in each unit, and 142 of them on the floating VDIV made the 100 ms hold drift by tens of mV in ngspice. The two input wells' junctions to the substrate are added to every bench from their drawn size (`cells/input_wells.spice`, the kit's ddnwpsub model), because the extraction carries no such device. At ff and 70 C they leak about 0.3 pA from VDIV and add about 15 fF (a one-off run of the kit's model alone at 0.8 V).
+
+## Doubler layout
+
+`layout/doubler_cell.py` draws the doubler from the kit's hv PMOS PCell. Each diode is folded into four fingers of 5u/0.45u, so it keeps the schematic's 20u/0.45u, and sits alone in its n-well with a well tie on its cathode. A poly bar above the fingers joins the gates, and Metal1 ties the bar to the drains and the well tie. The ground diode D1 sits at the west end inside a p+ substrate tie ring on VSS, which lies inside an n-well collector ring on VMEMS. D2 and D3 are placed east of it, and a second substrate tie ring on VSS encloses the whole cell (33.6 x 23.3 um). The two tie rings are joined on Metal2 across the collector ring. `signoff/doubler.toml` checks the cell with the kit's DRC deck and LVS and simulates its extraction.
+
+![doubler](doubler.png)
+
+In every series phase D1 pulls P2 and its own well below the substrate, down to -0.392 V at slow_cold in bench doubler_pump. The well's junction to the substrate then injects electrons, and the collector ring must take them up before they reach another well, above all the comparator's input wells on the floating VDIV. We bias the ring from VMEMS and not from VDD for two reasons:
+
+- VMEMS is present whenever the doubler pumps, with or without VDD, and the doubler keeps its four ports with no 1.2 V wire into the MEMS domain.
+- The collected current comes from the harvested node and never from the 1.2 V rail on which the 8 nW budget is measured.
+
+The macro's floorplan is not drawn yet. It must place the doubler with its D1 end away from the sensing core.
+
+We budget the collected current as the whole junction current of the D1 well, as if the ring caught every electron. Bench doubler_well holds P2 at -0.39 V at every corner and divides that junction current by the current of D1 itself at the same bias, from the extracted doubler. The junction is the kit's ddnwpsub model at the drawn area and perimeter (`cells/doubler_wells.spice`, 37.62 um2 and 25.2 um for D1). The layout script stops if those figures differ from the drawing by more than 1%. The share may be at most 1%. In each period D1 carries 0.37 nC while the doubler delivers 0.21 nC into VMEMS (a run of doubler_pump at typical with an ammeter in the anode of D1, schematic, outside CI), so 1% of the charge in D1 is under 2% of the harvest current. In the harvest bench, which delivers about 23.5 nA into VSTORE at typical, that is about 0.4 nA taken from VMEMS.
+
+| row | bench | limit | typical | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|
+| doubler_reverse | doubler_dc | at most 30 pA |  | 0.038 | 127.9 | missed, out of reach |
+| doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 389.0 | 237.6 | missed, out of reach |
+| doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 206.6 | 224.0 | 180.4 | met |
+| collected_share | doubler_well | at most 1 % | 0.088 | 0.038 | 0.455 | met |
+| wide_line_space | wide_space | 0 violations | 0 |  |  | met |
+
+The figures come from `signoff run signoff/doubler.toml` (SIGNOFF OPEN, DRC clean, LVS match, extracted doubler), run outside CI when the layout was added. At fast_hot the D1 well carries 51.7 nA against 11.4 uA in D1. The collector ring and the D3 well leak 1.55 pA from VMEMS at 3.3 V at fast_hot and 0.009 pA at typical.
+
+- The folded diodes have less drain junction than the schematic's single finger, so the extracted doubler leaks 127.9 pA at fast_hot against 193.9 pA in the schematic. Both stay far over 30 pA, and the two diode rows stay pending as in the whole macro.
+- The cell holds no N+ outside a well, so the LU.b script is not run on it.
+- The whole-macro benches still simulate the doubler's schematic. With the extracted doubler in place, the harvest bench lost its operating point at typical (design failure notes).
+- The doubler's well junctions are not added to the whole-macro benches. The D1 well only adds to D1's own forward current, and the ring's leakage at typical is far below what the quiescent row can show.
 
 ## Sequencer
 

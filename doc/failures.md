@@ -116,7 +116,7 @@ A second Schmitt trigger had 0.3u/1u inputs and 0.3u/20u feedback devices. Its o
 
 ## Drawing slips caught by DRC and LVS
 
-The first drawings had DRC errors that the kit's deck found: M4.b and M5.b in the array (a bus opening too close to a track, plate tabs too close to the plates below), M1.b at the inner corners of the bias mirror's tap ring, and NW.e1 around the tie in the comparator's thick-oxide PMOS well. Each was mended in the script. LVS found IHYST shorted to VDD in the comparator, where a track lengthened after the rows were assigned ran into the VDD track, so rows are now assigned on the drawn track lengths.
+The first drawings had DRC errors that the kit's deck found: M4.b and M5.b in the array (a bus opening too close to a track, plate tabs too close to the plates below), M1.b at the inner corners of the bias mirror's tap ring, and NW.e1 around the tie in the comparator's thick-oxide PMOS well. Each was mended in the script. LVS found IHYST shorted to VDD in the comparator, where a track lengthened after the rows were assigned ran into the VDD track, so rows are now assigned on the drawn track lengths. The first doubler drawing had twelve M1.b errors at the corners of its tie rings, where the Metal1 of each side stopped 0.05 um short of the corner and left a 0.1 um notch. The ring metal is now drawn as one closed ring over the sides.
 
 ## Forward bias with VDIV grounded at ss and 70 C
 
@@ -140,3 +140,7 @@ With the park's NAND in the comparator, the harvest bench at typical stopped at 
 ## Stretch rows out of reach
 
 The noise stretch row (300 uV) needs an input pair about 4 um wide, and at that width the pair's junctions inject 8.1 pA into VDIV at fast_hot against the injection row's 1 pA (schematic runs in the record "Input pair against the noise stretch row"). The quiescent stretch row (5 nW) sits below the floor of about 4.95 nW that the fixed tail and bench currents, the sequencer and the VMEMS draw leave before the second stage draws anything (record "Bias currents against the quiescent stretch row"). Both stay printed as missed. The design keeps its pair and bias currents.
+
+## Harvest operating point fails with the extracted doubler
+
+With the extracted doubler in the whole macro, the harvest bench at typical lost its operating point (gmin and source stepping gave up) and fell back to a transient one with VSTORE at 0.52 V and the harvest switch on. The run gave 20 cycles and a VSTORE gain of 414 mV, against 39 cycles and 36.7 mV with the schematic doubler on the same build (`signoff sim harvest --corner typical`, sensing core extracted). At slow_cold the extracted doubler gave 38 cycles and 21.1 mV. The cause is not in the doubler. The same deck without the extraction's six wiring capacitors converged, and so did the schematic doubler placed where the extraction stands in the netlist, so the bench's start depends on the order of the matrix. Extra initial conditions or node sets on VSTORE, VMEMS, P1 and P2 made it worse (the transient operating point failed too). The whole-macro benches keep the doubler's schematic, as they do for the level shifter, the switches and the sequencer, and the drawn doubler is judged by its own configuration (signoff/doubler.toml).
