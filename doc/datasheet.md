@@ -117,7 +117,7 @@ In every series phase D1 pulls P2 and its own well below the substrate, down to 
 - VMEMS is present whenever the doubler pumps, with or without VDD, and the doubler keeps its four ports with no 1.2 V wire into the MEMS domain.
 - The collected current comes from the harvested node and never from the 1.2 V rail on which the 8 nW budget is measured.
 
-The macro's floorplan is not drawn yet. It must place the doubler with its D1 end away from the sensing core.
+The macro's floorplan, which lies outside these cells, must place the doubler with its D1 end away from the sensing core.
 
 We budget the collected current as the whole junction current of the D1 well, as if the ring caught every electron. Bench doubler_well holds P2 at -0.39 V at every corner and divides that junction current by the current of D1 itself at the same bias, from the extracted doubler. The junction is the kit's ddnwpsub model at the drawn area and perimeter (`cells/doubler_wells.spice`, 37.62 um2 and 25.2 um for D1). The layout script stops if those figures differ from the drawing by more than 1%. The share may be at most 1%. In each period D1 carries 0.37 nC while the doubler delivers 0.21 nC into VMEMS (a run of doubler_pump at typical with an ammeter in the anode of D1, schematic, outside CI), so 1% of the charge in D1 is under 2% of the harvest current. In the harvest bench, which delivers about 23.5 nA into VSTORE at typical, that is about 0.4 nA taken from VMEMS.
 
