@@ -6,7 +6,7 @@ KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all logic flow layout merged snapshot seq tables test signoff sense-core doubler pending check run vstore-sweep crossings harvest-sweep clean
+.PHONY: all logic flow layout merged snapshot seq tables test signoff sense-core doubler pending check run vstore-sweep crossings harvest-sweep plots clean
 
 all: logic merged layout
 
@@ -101,12 +101,16 @@ build/extracted/cap_array.spice: build/gds/cap_array.gds cells/cap_array.spice
 build/merged/cap_array.spice: build/extracted/cap_array.spice tools/merge_units.py
 	$(PYTHON) tools/merge_units.py $< $@
 
-snapshot: $(CORE_CELLS:%=doc/%.png) doc/doubler.png
+snapshot: $(CORE_CELLS:%=doc/%.png) doc/doubler.png doc/sense_core_view.png
 
 doc/cap_array.png: SNAPSHOT_SIZE = 900x540
 doc/bias_mirror.png: SNAPSHOT_SIZE = 480x480
 doc/comparator.png: SNAPSHOT_SIZE = 1000x200
 doc/doubler.png: SNAPSHOT_SIZE = 480x340
+doc/sense_core_view.png: SNAPSHOT_SIZE = 640x400
+
+build/gds/sense_core_view.gds: $(CORE_CELLS:%=build/gds/%.gds) layout/sense_core_view.py
+	$(PYTHON) layout/sense_core_view.py --gds build/gds --output $@
 
 doc/%.png: build/gds/%.gds layout/snapshot.py
 	KLAYOUT_PATH=$(KLAYOUT_KIT) SNAPSHOT_GDS=$< SNAPSHOT_PNG=$@ SNAPSHOT_SIZE=$(SNAPSHOT_SIZE) klayout -zz -r layout/snapshot.py
@@ -169,6 +173,11 @@ harvest-sweep:
 	$(PYTHON) -m model.harvest bench $(HARVEST_TRANSISTORS) $(HARVEST_BOUNDS)
 	status=0; $(PYTHON) -m model.harvest sweep --output build/harvest/sweep.csv || status=$$?; \
 	$(PYTHON) -m tools.plot_harvest build/harvest/sweep.csv doc/harvest_sweep.png && exit $$status
+
+# Datasheet plots from the plot benches of benches/plots.toml at the sign-off corners and, for the trip
+# point, the crossings, two runs at a time.
+plots: logic merged layout doc/sense_core_view.png
+	$(PYTHON) -m tools.plots --build build/plots --doc doc -j 2
 
 clean:
 	rm -rf build

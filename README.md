@@ -82,6 +82,7 @@ On a fresh machine with the tools above:
 | `python3 -m model.trim_yield --mean MV --sigma MV` | the share of dies that the 4-bit trim brings within 40 mV of 3.0 V, from the offset spread at code 8 that bench trim_mc prints (mV at VMEMS) |
 | `make vstore-sweep` | the ramp with VSTORE precharged to 0, 1.5 and 2.9 V, outside CI |
 | `make harvest-sweep` | the model's harvest bench record against the transistors' figures, then net harvested power against D (`doc/harvest_sweep.png`), outside CI |
+| `make plots` | the datasheet's plots in `doc/` (hysteresis transfer, delay against overdrive, trimmed trip points over corners and crossings) from the plot benches of `benches/plots.toml`, and the sensing core's three cells in one picture, outside CI |
 | `make crossings` | the shortest bench of each block at the crossings of supply, temperature and passive corners (`benches/crossings.toml`), outside CI |
 
 `.ci/run` installs the apt and pip packages it uses and calls `make check`.

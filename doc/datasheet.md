@@ -98,6 +98,10 @@ The sensing core is drawn by `layout/sense_core.py` (gdstk), which places the ki
 | bias_mirror | 58.3 x 52.0 um | one row of 16 units in a shared n-well, interdigitated so that reference, tail and stage share a centroid, a dummy at each end, the 2u/44u hysteresis source beside the row |
 | comparator | 268.3 x 36.4 um | the two input devices mirror-symmetric, each alone in its n-well (0.92 x 12.13 um, tap at the outer end); the load pair split in halves and placed ABBA between dummies, the replica stack beside it; thick-oxide devices under one ThickGateOx region; ISTAGE kept below the track band and away from OUT |
 
+The three cells are shown together at one scale below (`make snapshot`, the drawn GDS placed side by side by `layout/sense_core_view.py`, array top left, mirror top right, comparator below).
+
+![sensing core, the three cells at one scale](sense_core_view.png)
+
 ![cap_array](cap_array.png)
 
 ![bias_mirror](bias_mirror.png)
@@ -203,6 +207,18 @@ All figures come from the CI run of `make check`, that is `signoff run` on `sign
 The quiescent figure is the worst of codes 7, 8 and 9 (6.83, 6.60 and 6.45 nW in the CI run at 4af46bb) with VMEMS and VSTORE both held at 3.0 V, averaged over one 100 ms period with one refresh in it. It was taken with the synthesised sequencer, whose Liberty leakage is 1.43 nW. The routed sequencer sums to 1.47 nW (bench logic_flow). Outside CI, `signoff sim signoff/henmark_trip.toml quiescent --corner typical` gave 6.96 nW with the routed sequencer and 6.83 nW with the synthesised one on otherwise equal sources. In transistors the routed sequencer idles at 1.31 nA (1.57 nW) and the synthesised one at 1.20 nA (`make seq`), so the simulation sits above the Liberty sum that the 1.5 nW budget is written against. The bias currents (IBIAS 0.5 nA, tail 2 nA, second stage 1 nA, cascode replica and output diode 0.25 nA each, hysteresis about 57 pA) take about 5.1 nW at 1.2 V.
 
 The offset before trim spans -134 to +162 mV at VMEMS (3 sigma about the mean of 20 samples), inside the trim range of about +175 and -200 mV around code 8. The 20 samples chose codes 4 to 12 and trimmed to within 13.4 mV.
+
+The trimmed trip points below come from `make plots` (bench plot_trip, whole macro with the sensing core extracted, at the three corners and the five crossings of `benches/crossings.toml`), which takes the code from the production search at typical and 27 C and then ramps VMEMS at that code at 5 V/s from 2.75 V to 3.3 V and back, 1 ms after a refresh. That run has no 100 ms hold, so the rising points, read about 50 ms after the refresh, carry little of the divider's droop (+23.1 mV at fast_hot against +53.8 mV in the trip row). The falling points are read about 185 ms after the refresh, and at the hot corners the droop of that time narrows the gap between the two points.
+
+![trimmed rising and falling trip points at the corners and crossings](trip_corners.png)
+
+The comparator's transfer below comes from `make plots` (bench plot_hysteresis, the hysteresis bench with a triangle 60 mV either side of VREF at 2 mV/ms, at the three corners, sensing core extracted), and its hysteresis lies within 1.1 mV of the hysteresis row's figures.
+
+![TRIP against VDIV swept up and down at three corners](hysteresis.png)
+
+The delays below come from `make plots` (bench plot_delay, the delay bench's triangle and steps repeated for overdrives of 2 to 50 mV, at the three corners, sensing core extracted), and at 10 mV the slower edge gives the delay row's figures.
+
+![delay to HGATE against overdrive, both edges, three corners](delay.png)
 
 The delay bench also prints the headroom at the rising threshold from a transient operating point, 8 ms after a CLEAR. OUT rests within about 30 mV of its switching point on either side of a decision.
 
