@@ -3,6 +3,9 @@ divider refresh, settling, trim step and droop
 .include ../cells/cap_array.spice
 .include ../cells/divider_switches.spice
 .options method=gear reltol=1e-5 gmin=1e-16 abstol=1e-16
+* KLU instead of the default sparse solver. With the default solver the hold drift's dependence on the time
+* step moved by 0.9 mV at fast_hot when logic was added to the switches, nodes that never touch VDIV.
+.options klu
 
 * SEQUENCE
 * CLEAR at power-up, RELEASE, IDLE, then the refresh under test: OPEN, CLEAR, RELEASE, IDLE, held 100 ms.
@@ -13,6 +16,7 @@ Rclear clear_src clear 10k
 Vsgate sgate_src 0 pwl(0 {vmems} {2*step} {vmems} {2*step+shifter_edge} 0 {3*step} 0 {3*step+shifter_edge} {vmems}
 + {6*step} {vmems} {6*step+shifter_edge} 0)
 Rsgate sgate_src sgate 100k
+Vdd vdd 0 {vdd}
 Vhigh trim_high 0 {vdd}
 Rhigh trim_high trim_on 10k
 
@@ -21,7 +25,7 @@ Vm7 vm_src7 0 {vmems}
 Rm7 vm_src7 vmems7 100k
 Cm7 vmems7 0 1n
 Xarray7 vtop7 vdiv7 vg7 tb0_7 tb1_7 tb2_7 tb3_7 0 cap_array
-Xswitch7 vmems7 vtop7 vdiv7 vg7 tb0_7 tb1_7 tb2_7 tb3_7 sgate clear trim_on trim_on trim_on 0 0 divider_switches
+Xswitch7 vmems7 vtop7 vdiv7 vg7 tb0_7 tb1_7 tb2_7 tb3_7 sgate clear vdd trim_on trim_on trim_on 0 vdd 0 divider_switches
 Cin7 vdiv7 0 20f
 
 * CODE 8
@@ -29,7 +33,7 @@ Vm8 vm_src8 0 {vmems}
 Rm8 vm_src8 vmems8 100k
 Cm8 vmems8 0 1n
 Xarray8 vtop8 vdiv8 vg8 tb0_8 tb1_8 tb2_8 tb3_8 0 cap_array
-Xswitch8 vmems8 vtop8 vdiv8 vg8 tb0_8 tb1_8 tb2_8 tb3_8 sgate clear 0 0 0 trim_on 0 divider_switches
+Xswitch8 vmems8 vtop8 vdiv8 vg8 tb0_8 tb1_8 tb2_8 tb3_8 sgate clear vdd 0 0 0 trim_on vdd 0 divider_switches
 Cin8 vdiv8 0 20f
 
 * CODE 9
@@ -37,7 +41,7 @@ Vm9 vm_src9 0 {vmems}
 Rm9 vm_src9 vmems9 100k
 Cm9 vmems9 0 1n
 Xarray9 vtop9 vdiv9 vg9 tb0_9 tb1_9 tb2_9 tb3_9 0 cap_array
-Xswitch9 vmems9 vtop9 vdiv9 vg9 tb0_9 tb1_9 tb2_9 tb3_9 sgate clear trim_on 0 0 trim_on 0 divider_switches
+Xswitch9 vmems9 vtop9 vdiv9 vg9 tb0_9 tb1_9 tb2_9 tb3_9 sgate clear vdd trim_on 0 0 trim_on vdd 0 divider_switches
 Cin9 vdiv9 0 20f
 
 * HOLD LEAKAGE
@@ -52,7 +56,7 @@ Ehold_b1 hold_b1 0 tb1_8 0 1
 Vleak_b1 hold_b1 tb1_copy 0
 Ehold_b2 hold_b2 0 tb2_8 0 1
 Vleak_b2 hold_b2 tb2_copy 0
-Xcopy vmems8 vtop_copy vdiv_copy vg_copy tb0_copy tb1_copy tb2_copy tb3_copy sgate clear 0 0 0 trim_on 0 divider_switches
+Xcopy vmems8 vtop_copy vdiv_copy vg_copy tb0_copy tb1_copy tb2_copy tb3_copy sgate clear vdd 0 0 0 trim_on vdd 0 divider_switches
 
 .csparam unit_cap={cap_carea*7.45*7.45 + 40e-18*4*7.45}
 .csparam step={step} vref={vref}

@@ -7,7 +7,7 @@ xshift_harvest TRIP HGATE VDD VMEMS VSS level_shifter
 xshift_sample SAMPLE SGATE VDD VMEMS VSS level_shifter
 
 * DIVIDER
-xswitches VMEMS VTOP VDIV VG TB0 TB1 TB2 TB3 SGATE CLEAR TRIM0 TRIM1 TRIM2 TRIM3 VSS divider_switches
+xswitches VMEMS VTOP VDIV VG TB0 TB1 TB2 TB3 SGATE CLEAR RST_N TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS divider_switches
 xarray VTOP VDIV VG TB0 TB1 TB2 TB3 VSS cap_array
 
 * SENSING CORE

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (henmark-trip architecture) was reviewed before any circuit existed by reviewers who had only the requirements and the architecture. They worked concrete cases through it by hand and reported faults they could show. A second reading added four cases (S1 to S4), each then run on the circuit where it is built. Revision A1 of the architecture (comparator headroom and delay) was reviewed in the same way before it was built, with rows A1-1 to A1-3. The tail park, added after the crossings gave 286 mV of forward bias at ss and 70 C, was reviewed on its first form (xpark gated by SGATE) from the requirements, the architecture and the netlists, with rows P-1 to P-3. Their figures come from the reviewer's whole-macro runs on the schematic, not from hand estimates. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Figures in the failing cases are the reviewers' hand estimates, and figures under "covered by" come from the CI run unless a row says otherwise, with the sensing core extracted where a bench holds it. Tests named as rows run in CI through ``signoff run signoff/henmark_trip.toml`` and fail it when their bound is missed, unless the row stands in ``signoff/pending``, as both doubler rows of R1 do.
+The architecture (henmark-trip architecture) was reviewed before any circuit existed by reviewers who had only the requirements and the architecture. They worked concrete cases through it by hand and reported faults they could show. A second reading added four cases (S1 to S4), each then run on the circuit where it is built. Revision A1 of the architecture (comparator headroom and delay) was reviewed in the same way before it was built, with rows A1-1 to A1-3. The tail park, added after the crossings gave 286 mV of forward bias at ss and 70 C, was reviewed on its first form (xpark gated by SGATE) from the requirements, the architecture and the netlists, with rows P-1 to P-3. Their figures come from the reviewer's whole-macro runs on the schematic, not from hand estimates. Row P-4 covers the late clear that fixed P-3. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Figures in the failing cases are the reviewers' hand estimates, and figures under "covered by" come from the CI run unless a row says otherwise, with the sensing core extracted where a bench holds it. Tests named as rows run in CI through ``signoff run signoff/henmark_trip.toml`` and fail it when their bound is missed, unless the row stands in ``signoff/pending``, as both doubler rows of R1 do.
 
 .. list-table::
    :header-rows: 1
@@ -105,5 +105,10 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
    * - P-3
      - When CLEAR rises XR grounds VDIV before XT has emptied VTOP, and VTOP's fall couples VDIV to -85 mV. The forward bias peaks at 264 to 271 mV for 4.4 us at ss and 70 C and 205 to 216 mV at fast_hot. This predates the park, which lowers it by about 90 mV.
      - risks the forward-bias bound
-     - None built. Four reset sizes were run (design failure notes, "VDIV undershoot at the CLEAR edge"), and the best gave 204 mV with 3 mV of reset error. VTOP must be reset before VDIV, which needs another sequencer state.
-     - Stands in ``signoff/pending`` (clear_edge_forward_bias). No trip error follows, because XR removes the charge before RELEASE.
+     - Four reset sizes were run first (design failure notes, "VDIV undershoot at the CLEAR edge"), and the best gave 204 mV with 3 mV of reset error. A fifth sequencer state does not fit the sequencer's leakage budget, so XR and XG now wait for VTOP instead (row P-4).
+     - Row ``clear_forward_bias`` of bench ``quiescent`` (row P-4). No trip error followed, because XR removes the charge before RELEASE.
+   * - P-4
+     - The late clear (XR and XG on LATE_CLEAR, CLEAR with VTOP below 0.46 to 0.50 V) was worked through at ss, 1.08 V, 70 C and at fast_hot before it was run. At power-up VTOP can have leaked up to VMEMS through the series switch while VDIV leaked to ground. The power-up CLEAR then empties VTOP with XR still waiting, and VDIV is driven far below ground (the startup bench stopped at -0.25 V and falling). At slow_cold the parked common source sits 237 mV above the grounded VDIV through the whole of CLEAR, edge or not.
+     - blocks the startup row at power-up, none at 0 C
+     - LATE_CLEAR also follows CLEAR at once while RST_N is low, so reset clears as before. The slow_cold level is not bounded, because the specification bounds the forward bias at 70 C and that level at 0 C injects about a thousand times less than 200 mV does at 70 C. The row is held at typical and fast_hot.
+     - Row ``clear_forward_bias`` (at most 200 mV over the CLEAR edge of a refresh at VMEMS = 3.0 V, worst of codes 7 to 9) of bench ``quiescent``: 177 mV at typical, 110 mV at fast_hot, 187 mV at the ss_hot crossing and 237 mV at slow_cold, against 260, 193, 274 and 323 mV before (``signoff sim``, sensing core extracted, not yet in a CI run). Row ``startup``: 291.5 us at typical. Bench ``divider``: reset to 0.049 uV by the end of CLEAR at slow_cold.

@@ -90,7 +90,7 @@ rdiv div_source vdiv 100k
 vtop top_source 0 dc {{vmems}} pwl(0 0 {SAMPLE_START} 0 {SAMPLE_START + EDGE} {{vmems}})
 rtop top_source vtop 10k
 xarray 0 vdiv vg tb0 tb1 tb2 tb3 0 cap_array
-xswitches vmems 0 vdiv vg tb0 tb1 tb2 tb3 vmems clear 0 0 0 0 0 divider_switches
+xswitches vmems 0 vdiv vg tb0 tb1 tb2 tb3 vmems clear vdd 0 0 0 0 vdd 0 divider_switches
 """ + SENSING_CORE
 
 
@@ -105,7 +105,7 @@ rdiv div_source vdiv 100k
 vtop top_source 0 dc {{vmems}} pwl(0 0 {SAMPLE_START} 0 {SAMPLE_START + EDGE} {{vmems}})
 rtop top_source vtop 10k
 xarray 0 vdiv vg tb0 tb1 tb2 tb3 0 cap_array
-xswitches vmems 0 vdiv vg tb0 tb1 tb2 tb3 vmems clear 0 0 0 0 0 divider_switches
+xswitches vmems 0 vdiv vg tb0 tb1 tb2 tb3 vmems clear vdd 0 0 0 0 vdd 0 divider_switches
 
 * VG OPERATING POINT
 * VG has no DC path once CLEAR falls, so the .noise operating point would leave it wherever the pair's
@@ -122,7 +122,7 @@ def divider_block(code, vmems_points):
     points = " ".join(f"{moment:.9g} {level:.9g}" for moment, level in vmems_points)
     return supplies(f"pwl({points})") + trim_pins(code) + """
 * DIVIDER
-xswitches vmems vtop vdiv vg tb0 tb1 tb2 tb3 sgate clear trim0 trim1 trim2 trim3 0 divider_switches
+xswitches vmems vtop vdiv vg tb0 tb1 tb2 tb3 sgate clear vdd trim0 trim1 trim2 trim3 vdd 0 divider_switches
 xarray vtop vdiv vg tb0 tb1 tb2 tb3 0 cap_array
 xshift_sample sample sgate vdd vmems 0 level_shifter
 xw_sgate sgate 0 cparasitic c=10f

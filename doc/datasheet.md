@@ -20,7 +20,7 @@ henmark-trip is a nanowatt harvest controller for an electrostatic MEMS vibratio
 |---|---|---|
 | doubler | three diode-connected sg13_hv_pmos, each n-well on its own cathode | 20u/0.45u |
 | cap_array | cap_cmim units of 7.45 um (84.4 fF): CTOP 32 units, CBOT 75 units, trim 1, 2, 4 and 8 units on VDIV, gate tap CX 1 unit (VDIV to VG) over CY 3 units (VG to VSS); drawn common-centroid in a ring of dummy units | 10.6 pF on VDIV, VG about VDIV/4 |
-| divider_switches | hv PMOS series switch (well at VMEMS), hv NMOS resets on VTOP, VDIV and VG, four hv NMOS trim switches driven straight from TRIM | trim switches 0.3u/8u |
+| divider_switches | hv PMOS series switch (well at VMEMS), hv NMOS resets on VTOP, VDIV and VG, a thick-oxide gate that holds the VDIV and VG resets off until VTOP is empty (except during reset), four hv NMOS trim switches driven straight from TRIM | resets 0.5u/2u (VTOP) and 0.3u/4u, trim switches 0.3u/8u |
 | bias_mirror | lv PMOS units of 2u/10u (0.25 nA) mirrored from IBIAS: tail 8 units (2 nA), second stage 4 units (1 nA), cascode replica 1 unit, output diode 1 unit, hysteresis source 2u/44u; drawn as one interdigitated row | |
 | comparator | bulk-driven lv PMOS pair with gates on the tap VG, each device in its own n-well; lv NMOS mirror load with a replica-biased cascode on its output side; OUT held by a thick-oxide diode at 0.25 nA; second stage of four copies of that diode against 1 nA; Schmitt trigger of thick-oxide devices and two inverters to TRIP; hysteresis current steered by the decision; tail parked in the load's diode side while VDIV is grounded | pair 0.3u/10u, load 0.5u/150u, stage 2u/4u |
 | level_shifter | static hv latch powered from VMEMS, pull-ups current-starved by their 150 um channels, power-up keeper; used for HGATE and SGATE | pull-ups 0.3u/150u and 0.15u/150u |
@@ -64,7 +64,7 @@ The sequencer steps one CLK period at a time:
 | CLEAR | off | on | RELEASE (reset enters here) |
 | RELEASE | off | off | IDLE |
 
-The comparator runs throughout. CLEAR grounds VDIV and the gate tap VG together. From OPEN to RELEASE, and whenever VTOP is below about 0.6 V (VMEMS low in IDLE), the comparator's tail current is parked in the load's diode side. The common source then sits at the diode's level instead of one VSG above the grounded VDIV well, TRIP is low and the harvest switch is open. The park ends once VTOP has risen after the series switch closes, so VDIV is back before the pair takes the tail again. The harvest switch limits the current out of VMEMS, so VMEMS (1 nF) falls slowly enough for the comparator to reopen the switch near the falling threshold (about 2.88 V, from bench hysteresis, schematic).
+The comparator runs throughout. CLEAR grounds VTOP at once, and VDIV and the gate tap VG once VTOP has fallen below about 0.48 V, so VTOP's fall carries VDIV to ground instead of below it. During reset all three are grounded together. From OPEN to RELEASE, and whenever VTOP is below about 0.6 V (VMEMS low in IDLE), the comparator's tail current is parked in the load's diode side. The common source then sits at the diode's level instead of one VSG above the grounded VDIV well, TRIP is low and the harvest switch is open. The park ends once VTOP has risen after the series switch closes, so VDIV is back before the pair takes the tail again. The harvest switch limits the current out of VMEMS, so VMEMS (1 nF) falls slowly enough for the comparator to reopen the switch near the falling threshold (about 2.88 V, from bench hysteresis, schematic).
 
 With VSTORE at or above the falling threshold the switch stays closed, which is the storage-full state. The load must keep VSTORE below it. With VSTORE above VMEMS, charge flows back through the switch's drain-to-well diode, a small loss that breaks no row.
 
@@ -301,7 +301,7 @@ The holds were run once more at a fifth of their maximum step (10 us in place of
 | lshift, crossover peak (nA) | 279 | 767 | 392 | 690 | 277 |
 | hswitch, on resistance (MOhm) | 3.84 | 2.76 | 3.51 | 3.51 | 3.02 |
 
-The doubler misses its own rows at the ff crossings and at ss_passives_bcs, as it does at the corners (out of reach, see the pending list). The injection bench was rerun at all five crossings with the tail park and with holds from VDIV = 0 (`signoff sim benches/crossings.toml injection`, sensing core extracted), and its two rows of the table come from that run. Before the park the forward bias was 286 mV at ss and 70 C, with VDIV and VG grounded in CLEAR, against the 200 mV that the specification sets at 70 C. It is now 188 mV there. At 0 C (ff_cold, ss_passives_bcs) the specification sets no bound, and the injection there is below 0.01 pA. The forward bias at the CLEAR edge in the whole macro is not in this bench and stands in `signoff/pending` (clear_edge_forward_bias). The divider's step and hold figures come from a run with 77 CBOT units, before the array was re-centred on its extraction.
+The doubler misses its own rows at the ff crossings and at ss_passives_bcs, as it does at the corners (out of reach, see the pending list). The injection bench was rerun at all five crossings with the tail park and with holds from VDIV = 0 (`signoff sim benches/crossings.toml injection`, sensing core extracted), and its two rows of the table come from that run. Before the park the forward bias was 286 mV at ss and 70 C, with VDIV and VG grounded in CLEAR, against the 200 mV that the specification sets at 70 C. It is now 188 mV there. At 0 C (ff_cold, ss_passives_bcs) the specification sets no bound, and the injection there is below 0.01 pA. The forward bias at the CLEAR edge in the whole macro is not in this bench. Row clear_forward_bias of bench quiescent covers it, and `signoff sim benches/crossings.toml quiescent --corner ss_hot` gave 187 mV there. The divider's step and hold figures come from a run with 77 CBOT units, before the array was re-centred on its extraction.
 
 The trip bench's 100 ms hold was rerun once outside CI with its maximum time step divided by five: the CI run's refresh_2v0 deck at slow_cold (sensing core extracted) drifted VDIV by +0.65 mV at a 50 us step and +0.23 mV at 10 us over the hold, referred to VMEMS, 0.42 mV apart. The divider bench does the same in every CI run (row hold_step).
 

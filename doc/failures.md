@@ -131,7 +131,37 @@ With the second stage of four 2u/1u copies the offset before trim spanned -183 t
 
 ## VDIV undershoot at the CLEAR edge
 
-A refresh run of the whole macro outside CI (schematic, VMEMS at 2.9 V) shows VDIV falling to -88 mV for a few microseconds when CLEAR rises, while the parked common source stays at MIRROR. The forward bias then peaks at 266 mV at ss, 1.08 V, 70 C for about 4 us and 207 mV at fast_hot, against 0.2 V. Before the park the peaks were about 90 mV higher. VDIV is grounded by XR before the top-plate reset XT has emptied VTOP, and VTOP's fall then couples VDIV below ground. No trip error follows, because XR removes the charge before RELEASE. Four sizes of the two resets were run at ss, 1.08 V, 70 C: XT 2u/2u (-46 mV, 223 mV), XT 4u/1u (-41 mV, 218 mV), XT 4u/1u with XR 0.3u/12u (-34 mV, 211 mV) and XR 0.3u/16u (-26 mV, 204 mV). The slow XR left VDIV 3 mV low after the refresh, which is 11 mV of trip error at VMEMS. The resets are unchanged and the case stands in the pending list.
+A refresh run of the whole macro outside CI (schematic, VMEMS at 2.9 V) shows VDIV falling to -88 mV for a few microseconds when CLEAR rises, while the parked common source stays at MIRROR. The forward bias then peaks at 266 mV at ss, 1.08 V, 70 C for about 4 us and 207 mV at fast_hot, against 0.2 V. Before the park the peaks were about 90 mV higher. VDIV is grounded by XR before the top-plate reset XT has emptied VTOP, and VTOP's fall then couples VDIV below ground. No trip error follows, because XR removes the charge before RELEASE. Four sizes of the two resets were run at ss, 1.08 V, 70 C: XT 2u/2u (-46 mV, 223 mV), XT 4u/1u (-41 mV, 218 mV), XT 4u/1u with XR 0.3u/12u (-34 mV, 211 mV) and XR 0.3u/16u (-26 mV, 204 mV). The slow XR left VDIV 3 mV low after the refresh, which is 11 mV of trip error at VMEMS. The reset sizes were kept, and XR and XG now wait for VTOP instead.
+
+The fix adds no sequencer state. XR and XG are driven by LATE_CLEAR, a thick-oxide gate in divider_switches, so they turn on only once XT has pulled VTOP below 0.46 to 0.50 V (DC sweeps at ss 0 C, ss 70 C, tt 27 C, ff 0 C and ff 70 C). VTOP's fall carries VDIV down with it, and XR removes only what is left. The wait follows XT's own speed at every corner, so it needs no delay element, no bias current and no margin over corners. XR and XG still let go at RELEASE, two gate delays after XT. With VTOP already low (VMEMS below the threshold, or the comparator benches, whose VTOP is grounded) LATE_CLEAR follows CLEAR at once.
+
+We worked the edge through by hand first. At ss, 1.08 V, 70 C XT (0.5u/2u) empties the 2 pF or so at VTOP in a few microseconds, and when LATE_CLEAR rises VDIV is near VTOP/3.75, some 0.12 V. XR's time constant on the 10.6 pF of VDIV is about 15 times XT's on VTOP, so XR can take VDIV only a few mV below ground before VTOP is empty. The forward bias should then be MIRROR plus a few mV, near 190 mV at ss and 70 C and 115 mV at fast_hot. At slow_cold XT is slowest, but XR still has over 25 us of CLEAR on a VDIV that starts near 0.1 V instead of 0.8 V.
+
+The first form waited on VTOP alone (a NOR of CLEARB and VTOP), and the startup bench then stopped at typical with "timestep too small" at 160 us (node xdut.sample). Its operating point has VDD at 0 V, VTOP leaked up to 3.19 V through the series switch while it is off, and VDIV at ground. When the power-up CLEAR emptied VTOP, nothing held VDIV, which was at -0.25 V and falling when the run stopped. With XR on CLEAR the same run reaches -0.195 V and recovers. The divider's charge is unknown during reset, so the gate now also takes RST_N, and LATE_CLEAR follows CLEAR at once while RST_N is low. The startup bench then gives 291.5 us at typical, as before.
+
+A refresh run of the whole macro outside CI (VMEMS at 3.0 V, code 8, sensing core extracted) gave these figures at ss, 1.08 V, 70 C.
+
+| resets | VDIV minimum | forward bias | VDIV at the end of CLEAR | VDIV after RELEASE |
+|---|---|---|---|---|
+| XR and XG on CLEAR (as before) | -95 mV | 281 mV | -3.5 uV | -0.26 mV |
+| XR and XG on LATE_CLEAR | -3.7 mV | 189 mV | 0.18 uV | -0.35 mV |
+
+The quiescent bench, with the measurement of row clear_forward_bias, gave the following (worst of codes 7, 8 and 9, `signoff sim`, sensing core extracted).
+
+| corner | forward bias before | VDIV minimum before | forward bias after | VDIV minimum after |
+|---|---|---|---|---|
+| typical | 260 mV | -92 mV | 177 mV | -4.4 mV |
+| slow_cold | 323 mV | -93 mV | 237 mV | -3.0 mV |
+| fast_hot | 193 mV | -92 mV | 110 mV | -8.4 mV |
+| ss_hot (crossing) | 274 mV | -97 mV | 187 mV | -5.9 mV |
+
+The eight devices add under 0.01 nW of quiescent power at every corner. The startup bench gives 291.5, 316.2 and 284.3 us at typical, slow_cold and fast_hot, and the ramp at typical still gives 4 cycles. On the divider bench (schematic) VDIV and VTOP settle to 0.006 uV at typical and 0.049 uV at slow_cold by the end of CLEAR (0.018 and 0.021 uV before), and the injection at RELEASE moves by under 4 uV. The forward bias is now the parked level, MIRROR above a grounded VDIV, at every corner. At slow_cold that level is 237 mV through the whole of CLEAR, edge or not (238 mV in the injection bench at ss and 0 C). The specification bounds the forward bias at 70 C, and by the diode law that level at 0 C injects about a thousand times less than 200 mV does at 70 C, so row clear_forward_bias bounds the edge at typical and fast_hot.
+
+The quiescent bench's REFRESH first rose in zero time. At some codes and corners that step advanced the sequencer from IDLE to OPEN with no CLK edge, so CLEAR ran one period early and the edge fell outside the measured window (with the old resets, code 7 at typical gave 174 mV before this fix and 259 mV after it). REFRESH now has 2 ns edges like CLK, and the bench fails unless VDIV is still held at the window's start and grounded within it.
+
+## Hold step moved by logic beside the divider
+
+With the late clear in divider_switches the divider bench gave a hold_step of 1.30 mV at fast_hot, against 1 mV (0.38 mV before). The time steps were the same in both runs (495 and 2475 points over the hold), and VDIV's drift moved steadily with the step count. The late clear does not cause it. An inverter on CLEAR alone gave 0.16 mV, the inverter and one NMOS on its output gave 1.07 mV, and the whole gate with XR still on CLEAR gave 1.30 mV, although none of these nodes touches VDIV. Device order and sizes did not change the figure, and neither did vntol 1e-9, reltol 1e-7, chgtol 1e-20 or pivrel 0.1. With KLU the bench gives 0.44 mV with the gate and 0.40 mV without it. The rounding of the default sparse solver on the floating VDIV depends on the whole matrix, so the divider bench now uses KLU. It then gives 0.18, 0.22 and 0.44 mV at typical, slow_cold and fast_hot, and its ratio, trim step, settling, injection and leakage figures are unchanged to three digits.
 
 ## Harvest operating point fails at typical after the park
 
