@@ -40,7 +40,7 @@ rdiv div_source vdiv 100k
 * The array's VTOP is grounded so that the array loads VDIV as the divider does. The series switch is held off with
 * its gate at VMEMS, and the trim pins are low.
 xarray 0 vdiv vg tb0 tb1 tb2 tb3 0 cap_array
-xswitches vmems 0 vdiv vg tb0 tb1 tb2 tb3 vmems clear 0 0 0 0 0 divider_switches
+xswitches vmems 0 vdiv vg tb0 tb1 tb2 tb3 vmems clear vdd 0 0 0 0 vdd 0 divider_switches
 
 * SENSING CORE
 xbias ibias itail istage ihyst icas out vdd 0 bias_mirror
