@@ -155,7 +155,7 @@ The quiescent bench, with the measurement of row clear_forward_bias, gave the fo
 | fast_hot | 193 mV | -92 mV | 110 mV | -8.4 mV |
 | ss_hot (crossing) | 274 mV | -97 mV | 187 mV | -5.9 mV |
 
-The eight devices add under 0.01 nW of quiescent power at every corner. The startup bench gives 291.5, 316.2 and 284.3 us at typical, slow_cold and fast_hot, and the ramp at typical still gives 4 cycles. On the divider bench (schematic) VDIV and VTOP settle to 0.006 uV at typical and 0.049 uV at slow_cold by the end of CLEAR (0.018 and 0.021 uV before), and the injection at RELEASE moves by under 4 uV. The forward bias is now the parked level, MIRROR above a grounded VDIV, at every corner. At slow_cold that level is 237 mV through the whole of CLEAR, edge or not (238 mV in the injection bench at ss and 0 C). The specification bounds the forward bias at 70 C, and by the diode law that level at 0 C injects about a thousand times less than 200 mV does at 70 C, so row clear_forward_bias bounds the edge at typical and fast_hot.
+The eight devices add under 0.01 nW of quiescent power at every corner. The startup bench gives 291.5, 316.2 and 284.3 us at typical, slow_cold and fast_hot, and the ramp gives 4, 4 and 3 cycles. At typical the trip bench gives -11.2 mV (53.8 mV at fast_hot), model_trip 0.52 mV, the harvest bench 39 cycles, delay 145 us and hysteresis 26.5 mV, which match the last CI run to the digits it printed except model_trip (0.41 mV there). Bench trim_mc and the other corners of trip, model and harvest were not run. On the divider bench (schematic) VDIV and VTOP settle to 0.006 uV at typical and 0.049 uV at slow_cold by the end of CLEAR (0.018 and 0.021 uV before), and the injection at RELEASE moves by under 4 uV. The forward bias is now the parked level, MIRROR above a grounded VDIV, at every corner. At slow_cold that level is 237 mV through the whole of CLEAR, edge or not (238 mV in the injection bench at ss and 0 C). The specification bounds the forward bias at 70 C, and by the diode law that level at 0 C injects about a thousand times less than 200 mV does at 70 C, so row clear_forward_bias bounds the edge at typical and fast_hot.
 
 The quiescent bench's REFRESH first rose in zero time. At some codes and corners that step advanced the sequencer from IDLE to OPEN with no CLK edge, so CLEAR ran one period early and the edge fell outside the measured window (with the old resets, code 7 at typical gave 174 mV before this fix and 259 mV after it). REFRESH now has 2 ns edges like CLK, and the bench fails unless VDIV is still held at the window's start and grounded within it.
 
