@@ -18,7 +18,7 @@ henmark-trip is a nanowatt harvest controller for an electrostatic MEMS vibratio
 
 | block | circuit | main sizes |
 |---|---|---|
-| doubler | three diode-connected sg13_hv_pmos, each n-well on its own cathode | 20u/0.45u |
+| doubler | three diode-connected sg13_hv_pmos, each n-well on its own cathode; drawn as four fingers each, D1 inside a substrate tie ring and an n-well collector ring at VMEMS | 20u/0.45u |
 | cap_array | cap_cmim units of 7.45 um (84.4 fF): CTOP 32 units, CBOT 75 units, trim 1, 2, 4 and 8 units on VDIV, gate tap CX 1 unit (VDIV to VG) over CY 3 units (VG to VSS); drawn common-centroid in a ring of dummy units | 10.6 pF on VDIV, VG about VDIV/4 |
 | divider_switches | hv PMOS series switch (well at VMEMS), hv NMOS resets on VTOP, VDIV and VG, a thick-oxide gate that holds the VDIV and VG resets off until VTOP is empty (except during reset), four hv NMOS trim switches driven straight from TRIM | resets 0.5u/2u (VTOP) and 0.3u/4u, trim switches 0.3u/8u |
 | bias_mirror | lv PMOS units of 2u/10u (0.25 nA) mirrored from IBIAS: tail 8 units (2 nA), second stage 4 units (1 nA), cascode replica 1 unit, output diode 1 unit, hysteresis source 2u/44u; drawn as one interdigitated row | |
