@@ -46,6 +46,11 @@ xbias ibias itail istage ihyst icas out vdd 0 bias_mirror
 xcomp vdiv vg vref itail istage ihyst icas out trip sample vtop vdd 0 comparator
 xwells vdiv vref 0 input_wells
 
+* RESET STATE
+* CLEAR is high and VTOP grounded at t = 0, so the late clear starts on. Without this the operating point
+* failed at typical on a comparator whose hysteresis switches take the opposite decision.
+.ic v(xswitches.late_clear)={vdd}
+
 * TRIP LOAD
 * wire and pin, and an inverter of sg13g2_inv_1 size
 ctrip trip 0 20f

@@ -174,3 +174,7 @@ The noise stretch row (300 uV) needs an input pair about 4 um wide, and at that 
 ## Harvest operating point fails with the extracted doubler
 
 With the extracted doubler in the whole macro, the harvest bench at typical lost its operating point (gmin and source stepping gave up) and fell back to a transient one with VSTORE at 0.52 V and the harvest switch on. The run gave 20 cycles and a VSTORE gain of 414 mV, against 39 cycles and 36.7 mV with the schematic doubler on the same build (`signoff sim harvest --corner typical`, sensing core extracted). At slow_cold the extracted doubler gave 38 cycles and 21.1 mV. The cause is not in the doubler. The same deck without the extraction's six wiring capacitors converged, and so did the schematic doubler placed where the extraction stands in the netlist, so the bench's start depends on the order of the matrix. Extra initial conditions or node sets on VSTORE, VMEMS, P1 and P2 made it worse (the transient operating point failed too). The whole-macro benches keep the doubler's schematic, as they do for the level shifter, the switches and the sequencer, and the drawn doubler is judged by its own configuration (signoff/doubler.toml).
+
+## Hysteresis bench without an operating point on the planted fault
+
+After the late clear was added, the CI run of the planted fault hysteresis_switches_swapped gave -0.03 mV of hysteresis at slow_cold and fast_hot, but at typical the bench found no operating point (gmin and source stepping gave up, then "timestep too small"), so the run gave no value and the fault counted as not caught. The unfaulted bench ran at all three corners. The bench now starts LATE_CLEAR at VDD, the state that CLEAR high and a grounded VTOP hold at t = 0. On the faulty comparator it then gives -0.004 mV at typical, and the unfaulted bench gives the same 26.5, 25.2 and 29.7 mV as before (`signoff sim`, sensing core extracted).
