@@ -166,7 +166,7 @@ crossings: logic merged layout
 # Model: the harvest bench's 20 periods against the transistors' figures at typical, then net power against D
 # with VSTORE held at 2.0 V. The plot is drawn from whatever the sweep wrote, failed records included, and the
 # target still fails when a record did.
-HARVEST_TRANSISTORS := --transistor-cycles 39 --transistor-gain-mv 36.72
+HARVEST_TRANSISTORS := --transistor-cycles 39 --transistor-gain-mv 36.74
 HARVEST_BOUNDS := --cycle-bound 0.1 --gain-bound 0.2
 harvest-sweep:
 	mkdir -p build/harvest

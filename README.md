@@ -1,6 +1,6 @@
 # henmark-trip
 
-henmark-trip is a trimmed nanowatt harvest controller, a hard macro on IHP SG13G2 for a wearable sensor patch. It watches the high node (VMEMS) of the Bennet doubler of an electrostatic MEMS vibration harvester through a trimmed capacitive divider. A bulk-driven comparator in weak inversion closes a current-limited hv PMOS switch from VMEMS into a 33 nF storage capacitor when VMEMS rises through 3.0 V, and opens it again about 99 mV lower (D times the 26.5 mV of hysteresis from bench hysteresis at typical, sensing core extracted). The whole macro draws 6.8 nW at typical against a limit of 8 nW (bench quiescent, worst of three trim codes, sensing core extracted, in the CI run below).
+henmark-trip is a trimmed nanowatt harvest controller, a hard macro on IHP SG13G2 for a wearable sensor patch. It watches the high node (VMEMS) of the Bennet doubler of an electrostatic MEMS vibration harvester through a trimmed capacitive divider. A bulk-driven comparator in weak inversion closes a current-limited hv PMOS switch from VMEMS into a 33 nF storage capacitor when VMEMS rises through 3.0 V, and opens it again about 99 mV lower (D times the 26.5 mV of hysteresis from bench hysteresis at typical, sensing core extracted). The whole macro draws 6.96 nW at typical against a limit of 8 nW (bench quiescent, worst of three trim codes, sensing core extracted, in the CI run below).
 
 ```
  MEMS C(x) and doubler capacitors (off chip)
@@ -22,46 +22,52 @@ The drawn comparator (input pair mirror-symmetric at the left, each device in it
 
 ## Results
 
-All figures come from the CI run of `make check`, that is `signoff run` on `signoff/henmark_trip.toml` and on `signoff/sense_core.toml`, which printed SIGNOFF OPEN and SIGNOFF PASS. In the netlist column, "extracted core" means that the bench simulated comparator, bias_mirror and cap_array from their extraction (the array merged) and every other block from its schematic, "schematic" that it holds no drawn block, and "layout" a row of the drawn core's own configuration. The model_trip figures come from the CI run at commit 5250f09, the others from the one at 4af46bb, and each model_trip figure is the model's trip point less the transistors' (extracted core). Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
+All figures come from one CI run of `make check` at commit 5aa18e9, that is `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN), `signoff/sense_core.toml` (SIGNOFF PASS) and `signoff/doubler.toml` (SIGNOFF OPEN). The datasheet's Results section explains the netlist column. Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
 
-| row | bench | limit | typical | slow_cold | fast_hot | netlist | status |
-|---|---|---|---|---|---|---|---|
-| function_typical | ramp | at least 1 cycle | 4.00 |  |  | extracted core | met |
-| function_corners | ramp | at least 1 cycle | 4.00 | 4.00 | 3.00 | extracted core | met |
-| harvest_cycles | harvest | at least 3 cycles in 20 periods | 39.0 | 38.0 | 39.0 | extracted core | met |
-| startup | startup | at most 1000 us | 292 | 317 | 284 | extracted core | met |
-| quiescent_power | quiescent | at most 8 nW | 6.83 |  |  | extracted core | met |
-| quiescent_power_stretch | quiescent | at most 5 nW (stretch) | 6.83 |  |  | extracted core | missed |
-| offset_before_trim | trim_mc | 3 sigma in mV at VMEMS, reported (stretch) | -134 to 162 |  |  | extracted core | reported |
-| trip_mismatch | trim_mc | within 40 mV on 20 samples | -12.3 to 13.4 |  |  | extracted core | met |
-| trip_corners | trip | within 120 mV | -11.2 | -9.67 | 53.8 | extracted core | met |
-| hysteresis | hysteresis | 20 to 60 mV | 26.5 | 25.2 | 29.7 | extracted core | met |
-| delay | delay | at most 200 us | 145 | 139 | 162 | extracted core | met |
-| input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 458 | 433 | 497 | extracted core | missed |
-| model_trip | model | within 15 mV | 0.407 | 0.384 | 2.36 | model against extracted core | met |
-| logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | met |
-| logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | met |
-| logic_route | logic_flow | 0 violations | 0 |  |  | routed | met |
-| logic_setup | logic_flow | at least 0 ns, slow and fast, 5% derate | 27517 |  |  | routed | met |
-| logic_hold | logic_flow | at least 0 ns, slow and fast, 5% derate | 0.0308 |  |  | routed | met |
-| doubler_reverse | doubler_dc | at most 30 pA |  | 0.0356 | 194 | schematic | missed, out of reach |
-| doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 390 | 240 | schematic | missed, out of reach |
-| doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 181 | schematic | met |
-| hold_step | divider | at most 1 mV | 0.288 | 0.45 | 0.383 | extracted core | met |
-| injection | injection | at most 1 pA | 0.00744 |  | 0.563 | extracted core | met |
-| forward_bias | injection | at most 200 mV |  |  | 111 | extracted core | met |
-| hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 25.8 to 26.9 |  |  | extracted core | met |
-| switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | schematic | met |
-| shifter_static | lshift | at most 30 pA | 0.019 to 0.0349 | 0.00681 to 0.0108 | 0.526 to 1.04 | schematic | met |
-| logic_leakage | logic_flow | at most 1.5 nW (Liberty, typical) | 1.47 |  |  | routed | met |
-| trim_lsb | array (sense_core) | 22.5 to 27.5 mV | 25.3 | 25.3 | 25.4 | layout | met |
-| tap_ratio | array (sense_core) | 0.22 to 0.30 | 0.262 | 0.261 | 0.263 | layout | met |
-| tail_current | mirror (sense_core) | 1.8 to 2.2 nA | 2.01 | 2.00 | 2.19 | layout | met |
-| comparator_hysteresis | comparator_alone (sense_core) | 20 to 60 mV | 31.6 | 29.4 | 35.6 | layout | met |
-| tie_distance | lub (sense_core) | at most 20 um | 12.0 |  |  | layout | met |
-| wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | met |
+| row | bench | limit | typical | slow_cold | fast_hot | netlist | run | status |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | ramp | at least 1 cycle | 4 |  |  | extracted core | CI 5aa18e9 | met |
+| function_corners | ramp | at least 1 cycle | 4 | 4 | 3 | extracted core | CI 5aa18e9 | met |
+| harvest_cycles | harvest | at least 3 cycles in 20 periods | 39 | 38 | 39 | extracted core | CI 5aa18e9 | met |
+| startup | startup | at most 1000 us | 292 | 316 | 284 | extracted core | CI 5aa18e9 | met |
+| quiescent_power | quiescent | at most 8 nW | 6.96 |  |  | extracted core | CI 5aa18e9 | met |
+| quiescent_power_stretch | quiescent | at most 5 nW (stretch) | 6.96 |  |  | extracted core | CI 5aa18e9 | missed (stretch), out of reach |
+| offset_before_trim | trim_mc | 3 sigma in mV at VMEMS, reported (stretch) | -109 to 175 |  |  | extracted core | CI 5aa18e9 | reported |
+| trip_mismatch | trim_mc | within 40 mV on 20 samples | -9.58 to 14 |  |  | extracted core | CI 5aa18e9 | met |
+| trip_corners | trip | within 120 mV | -11.2 | -9.68 | 53.8 | extracted core | CI 5aa18e9 | met |
+| hysteresis | hysteresis | 20 to 60 mV | 26.5 | 25.2 | 29.7 | extracted core | CI 5aa18e9 | met |
+| delay | delay | at most 200 us | 145 | 139 | 162 | extracted core | CI 5aa18e9 | met |
+| input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 458 | 433 | 497 | extracted core | CI 5aa18e9 | missed (stretch), out of reach |
+| model_trip | model | within 15 mV | 0.518 | 0.385 | 2.39 | model against extracted core | CI 5aa18e9 | met |
+| logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | CI 5aa18e9 | met |
+| logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | CI 5aa18e9 | met |
+| logic_route | logic_flow | 0 violations | 0 |  |  | routed | CI 5aa18e9 | met |
+| logic_setup | logic_flow | at least 0 ns, slow and fast, 5% derate | 27517 |  |  | routed | CI 5aa18e9 | met |
+| logic_hold | logic_flow | at least 0 ns, slow and fast, 5% derate | 0.0308 |  |  | routed | CI 5aa18e9 | met |
+| doubler_reverse | doubler_dc | at most 30 pA |  | 0.0356 | 194 | schematic | CI 5aa18e9 | missed, out of reach |
+| doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 390 | 240 | schematic | CI 5aa18e9 | missed, out of reach |
+| doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 181 | schematic | CI 5aa18e9 | met |
+| hold_step | divider | at most 1 mV | 0.177 | 0.222 | 0.442 | extracted core | CI 5aa18e9 | met |
+| injection | injection | at most 1 pA | 0.00741 |  | 0.563 | extracted core | CI 5aa18e9 | met |
+| forward_bias | injection | at most 200 mV |  |  | 111 | extracted core | CI 5aa18e9 | met |
+| clear_forward_bias | quiescent | at most 200 mV at 27 and 70 C | 177 |  | 110 | extracted core | CI 5aa18e9 | met |
+| hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 25.7 to 27.1 |  |  | extracted core | CI 5aa18e9 | met |
+| switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | schematic | CI 5aa18e9 | met |
+| shifter_static | lshift | at most 30 pA | 0.019 to 0.0349 | 0.00681 to 0.0108 | 0.526 to 1.04 | schematic | CI 5aa18e9 | met |
+| logic_leakage | logic_flow | at most 1.5 nW (Liberty, typical) | 1.47 |  |  | routed | CI 5aa18e9 | met |
+| trim_lsb | array (sense_core) | 22.5 to 27.5 mV | 25.3 | 25.3 | 25.4 | layout | CI 5aa18e9 | met |
+| tap_ratio | array (sense_core) | 0.22 to 0.30 | 0.262 | 0.261 | 0.263 | layout | CI 5aa18e9 | met |
+| tail_current | mirror (sense_core) | 1.8 to 2.2 nA | 2.01 | 2 | 2.19 | layout | CI 5aa18e9 | met |
+| comparator_hysteresis | comparator_alone (sense_core) | 20 to 60 mV | 31.6 | 29.4 | 35.6 | layout | CI 5aa18e9 | met |
+| tie_distance | lub (sense_core) | at most 20 um | 12 |  |  | layout | CI 5aa18e9 | met |
+| wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | CI 5aa18e9 | met |
+| doubler_reverse | doubler_dc (doubler) | at most 30 pA |  | 0.038 | 128 | extracted doubler | CI 5aa18e9 | missed, out of reach |
+| doubler_forward | doubler_dc (doubler) | at most 350 mV at 200 nA |  | 389 | 238 | extracted doubler | CI 5aa18e9 | missed, out of reach |
+| doubler_gain | doubler_pump (doubler) | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 180 | extracted doubler | CI 5aa18e9 | met |
+| collected_share | doubler_well (doubler) | at most 1 % of the D1 current | 0.0879 | 0.0376 | 0.455 | extracted doubler | CI 5aa18e9 | met |
+| wide_line_space | wide_space (doubler) | 0 violations | 0 |  |  | extracted doubler | CI 5aa18e9 | met |
 
-The rows from doubler_reverse down to logic_leakage are the project's own, from the design review, and the last six belong to the drawn core. The planted faults (reset into IDLE, a short harvest switch, the hysteresis switches on the opposite decision, the trim array's TB2 and TB3 pins swapped in the top cell, and the two input wells merged in the layout) are all caught. The last CI run, with bench model, took 1365 s (about 23 minutes) on eight cores. `signoff/pending` says why each open row is open. The doubler layout came after that run. Its own configuration has not run in CI yet, and the figures of a run outside CI are in the datasheet (Doubler layout).
+The rows from doubler_reverse down to logic_leakage are the project's own, from the design review, the next six belong to the drawn core, and the last five to the drawn doubler. The planted faults (reset into IDLE, a short harvest switch, the hysteresis switches on the opposite decision, the trim array's TB2 and TB3 pins swapped in the top cell, and the two input wells merged in the layout) are all caught. That CI run took 1676 s (28 minutes) on eight cores. `signoff/pending` lists the rows still open, each with its best figure and the records that show it out of reach.
 
 ## Tools
 
@@ -78,7 +84,7 @@ On a fresh machine with the tools above:
 | `make merged` | extracts the drawn array and merges its parallel units into one device per plate pair (`build/merged/cap_array.spice`) |
 | `make snapshot` | the PNG of each drawn cell in `doc/` |
 | `make check` | everything CI does: builds the sequencer through the flow and its netlist, the layout, the merged extraction and the device tables from source, runs pytest, runs `signoff run` whole on `signoff/henmark_trip.toml`, `signoff/sense_core.toml` and `signoff/doubler.toml`, and prints `signoff/pending` |
-| `signoff sim signoff/henmark_trip.toml model --corner typical` | fits the Python model to its own block runs at one corner, then prints its parameters and its trip point against the transistors' (about 2 minutes) |
+| `signoff sim signoff/henmark_trip.toml model --corner typical` | fits the Python model to its own block runs at one corner, then prints its parameters, its trip point against the transistors' and a 20-period harvest record from the fitted thresholds and delay (about 2 minutes) |
 | `python3 -m model.trim_yield --mean MV --sigma MV` | the share of dies that the 4-bit trim brings within 40 mV of 3.0 V, from the offset spread at code 8 that bench trim_mc prints (mV at VMEMS) |
 | `make vstore-sweep` | the ramp with VSTORE precharged to 0, 1.5 and 2.9 V, outside CI |
 | `make harvest-sweep` | the model's harvest bench record against the transistors' figures, then net harvested power against D (`doc/harvest_sweep.png`), outside CI |

@@ -82,9 +82,9 @@ Each die is trimmed once, at test, at 27 C with VDD at 1.2 V, VREF at 0.8 V and 
 |---|---|---|
 | step at VMEMS | 25.3 mV a code (22.5 to 27.5 mV allowed) | bench array, sensing core layout, CI run |
 | shift of the trip point from code 8 | -200 to +175 mV | codes 0 to 15 at 25 mV a step |
-| offset before trim | -134 to +162 mV, 3 sigma | bench trim_mc, 20 mismatch samples, extracted core, CI run |
-| trip point after trim | within 13.4 mV of 3.0 V, codes 4 to 12 | bench trim_mc, same run |
-| dies trimmed to within 40 mV | 0.999996 | `python3 -m model.trim_yield` on the spread above |
+| offset before trim | -109 to +175 mV, 3 sigma | bench trim_mc, 20 mismatch samples, extracted core, CI run at 5aa18e9 |
+| trip point after trim | within 14.0 mV of 3.0 V, codes 3 to 11 | bench trim_mc, same run |
+| dies trimmed to within 40 mV | 0.999994 | `python3 -m model.trim_yield` on the spread above |
 
 A code higher by one adds one unit of capacitance from VDIV to ground, so it raises the divider ratio and the trip point. The trip point read on the ramp lies past the static threshold by the comparator's lag on that ramp, about 2 mV at VDIV (section Python model), and the trim takes the lag in with the offset.
 
@@ -133,11 +133,11 @@ We budget the collected current as the whole junction current of the D1 well, as
 | collected_share | doubler_well | at most 1 % | 0.088 | 0.038 | 0.455 | met |
 | wide_line_space | wide_space | 0 violations | 0 |  |  | met |
 
-The figures come from `signoff run signoff/doubler.toml` (SIGNOFF OPEN, DRC clean, LVS match, extracted doubler), run outside CI when the layout was added. At fast_hot the D1 well carries 51.7 nA against 11.4 uA in D1. The collector ring and the D3 well leak 1.55 pA from VMEMS at 3.3 V at fast_hot and 0.009 pA at typical.
+The figures come from `signoff run signoff/doubler.toml` (SIGNOFF OPEN, DRC clean, LVS match, extracted doubler), run outside CI when the layout was added. The CI run at 5aa18e9 gave the same figures to the digits of the Results table. At fast_hot the D1 well carries 51.7 nA against 11.4 uA in D1. The collector ring and the D3 well leak 1.55 pA from VMEMS at 3.3 V at fast_hot and 0.009 pA at typical.
 
-- The folded diodes have less drain junction than the schematic's single finger, so the extracted doubler leaks 127.9 pA at fast_hot against 193.9 pA in the schematic. Both stay far over 30 pA, and the two diode rows stay pending as in the whole macro.
+- The folded diodes have less drain junction than the schematic's single finger, so the extracted doubler leaks 127.9 pA at fast_hot against 193.9 pA in the schematic. Both stay far over 30 pA, and the two diode rows stay open as in the whole macro (section Open rows).
 - The cell holds no N+ outside a well, so the LU.b script is not run on it.
-- The whole-macro benches still simulate the doubler's schematic. With the extracted doubler in place, the harvest bench lost its operating point at typical (design failure notes).
+- The whole-macro benches simulate the doubler's schematic, as they do for the other blocks outside the sensing core. With the extracted doubler in place, the harvest bench lost its operating point at typical (design failure notes).
 - The doubler's well junctions are not added to the whole-macro benches. The D1 well only adds to D1's own forward current, and the ring's leakage at typical is far below what the quiescent row can show.
 
 ## Sequencer
@@ -165,50 +165,56 @@ Bench logic_flow reads the final design. It times it at the slow (1.08 V, 125 C)
 
 ## Results
 
-All figures come from the CI run of `make check`, that is `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN, every failure on the pending list) and on `signoff/sense_core.toml` (SIGNOFF PASS). "Extracted core" means that comparator, bias_mirror and cap_array were simulated from their extraction (the array merged) and the other blocks from their schematic with estimated wire loads; "schematic" means that the bench holds no drawn block; "layout" marks the drawn core's own rows. The model_trip figures come from the CI run at commit 5250f09, the others from the one at 4af46bb, and each model_trip figure is the model's trip point less the transistors' (extracted core). Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
+All figures in this table come from one CI run of `make check` at commit 5aa18e9 (28 minutes on eight cores): `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN, every open row on the pending list, all four planted circuit and logic faults caught), on `signoff/sense_core.toml` (SIGNOFF PASS, the layout fault caught) and on `signoff/doubler.toml` (SIGNOFF OPEN, only the two out-of-reach diode rows open). "Extracted core" means that comparator, bias_mirror and cap_array were simulated from their extraction (the array merged) and the other blocks from their schematic with estimated wire loads; "schematic" means that the bench holds no drawn block; "layout" marks the drawn core's own rows and "extracted doubler" the doubler's; "routed" is the sequencer's final design from the flow; "RTL" is the sequencer's testbench in Icarus. Each model_trip figure is the Python model's trip point less the transistors' (extracted core). Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing, and their records and those of the doubler rows show them out of reach (section Open rows).
 
-| row | bench | limit | typical | slow_cold | fast_hot | netlist | status |
-|---|---|---|---|---|---|---|---|
-| function_typical | ramp | at least 1 cycle | 4.00 |  |  | extracted core | met |
-| function_corners | ramp | at least 1 cycle | 4.00 | 4.00 | 3.00 | extracted core | met |
-| harvest_cycles | harvest | at least 3 cycles in 20 periods | 39.0 | 38.0 | 39.0 | extracted core | met |
-| startup | startup | at most 1000 us | 292 | 317 | 284 | extracted core | met |
-| quiescent_power | quiescent | at most 8 nW | 6.83 |  |  | extracted core | met |
-| quiescent_power_stretch | quiescent | at most 5 nW (stretch) | 6.83 |  |  | extracted core | missed |
-| offset_before_trim | trim_mc | 3 sigma in mV at VMEMS, reported (stretch) | -134 to 162 |  |  | extracted core | reported |
-| trip_mismatch | trim_mc | within 40 mV on 20 samples | -12.3 to 13.4 |  |  | extracted core | met |
-| trip_corners | trip | within 120 mV | -11.2 | -9.67 | 53.8 | extracted core | met |
-| hysteresis | hysteresis | 20 to 60 mV | 26.5 | 25.2 | 29.7 | extracted core | met |
-| delay | delay | at most 200 us | 145 | 139 | 162 | extracted core | met |
-| input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 458 | 433 | 497 | extracted core | missed |
-| model_trip | model | within 15 mV | 0.407 | 0.384 | 2.36 | model against extracted core | met |
-| logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | met |
-| logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | met |
-| logic_route | logic_flow | 0 violations | 0 |  |  | routed | met |
-| logic_setup | logic_flow | at least 0 ns, slow and fast, 5% derate | 27517 |  |  | routed | met |
-| logic_hold | logic_flow | at least 0 ns, slow and fast, 5% derate | 0.0308 |  |  | routed | met |
-| doubler_reverse | doubler_dc | at most 30 pA |  | 0.0356 | 194 | schematic | missed, out of reach |
-| doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 390 | 240 | schematic | missed, out of reach |
-| doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 181 | schematic | met |
-| hold_step | divider | at most 1 mV | 0.288 | 0.45 | 0.383 | extracted core | met |
-| injection | injection | at most 1 pA | 0.00744 |  | 0.563 | extracted core | met |
-| forward_bias | injection | at most 200 mV |  |  | 111 | extracted core | met |
-| hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 25.8 to 26.9 |  |  | extracted core | met |
-| switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | schematic | met |
-| shifter_static | lshift | at most 30 pA | 0.019 to 0.0349 | 0.00681 to 0.0108 | 0.526 to 1.04 | schematic | met |
-| logic_leakage | logic_flow | at most 1.5 nW (Liberty, typical) | 1.47 |  |  | routed | met |
-| trim_lsb | array (sense_core) | 22.5 to 27.5 mV | 25.3 | 25.3 | 25.4 | layout | met |
-| tap_ratio | array (sense_core) | 0.22 to 0.30 | 0.262 | 0.261 | 0.263 | layout | met |
-| tail_current | mirror (sense_core) | 1.8 to 2.2 nA | 2.01 | 2.00 | 2.19 | layout | met |
-| comparator_hysteresis | comparator_alone (sense_core) | 20 to 60 mV | 31.6 | 29.4 | 35.6 | layout | met |
-| tie_distance | lub (sense_core) | at most 20 um | 12.0 |  |  | layout | met |
-| wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | met |
+| row | bench | limit | typical | slow_cold | fast_hot | netlist | run | status |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | ramp | at least 1 cycle | 4 |  |  | extracted core | CI 5aa18e9 | met |
+| function_corners | ramp | at least 1 cycle | 4 | 4 | 3 | extracted core | CI 5aa18e9 | met |
+| harvest_cycles | harvest | at least 3 cycles in 20 periods | 39 | 38 | 39 | extracted core | CI 5aa18e9 | met |
+| startup | startup | at most 1000 us | 292 | 316 | 284 | extracted core | CI 5aa18e9 | met |
+| quiescent_power | quiescent | at most 8 nW | 6.96 |  |  | extracted core | CI 5aa18e9 | met |
+| quiescent_power_stretch | quiescent | at most 5 nW (stretch) | 6.96 |  |  | extracted core | CI 5aa18e9 | missed (stretch), out of reach |
+| offset_before_trim | trim_mc | 3 sigma in mV at VMEMS, reported (stretch) | -109 to 175 |  |  | extracted core | CI 5aa18e9 | reported |
+| trip_mismatch | trim_mc | within 40 mV on 20 samples | -9.58 to 14 |  |  | extracted core | CI 5aa18e9 | met |
+| trip_corners | trip | within 120 mV | -11.2 | -9.68 | 53.8 | extracted core | CI 5aa18e9 | met |
+| hysteresis | hysteresis | 20 to 60 mV | 26.5 | 25.2 | 29.7 | extracted core | CI 5aa18e9 | met |
+| delay | delay | at most 200 us | 145 | 139 | 162 | extracted core | CI 5aa18e9 | met |
+| input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 458 | 433 | 497 | extracted core | CI 5aa18e9 | missed (stretch), out of reach |
+| model_trip | model | within 15 mV | 0.518 | 0.385 | 2.39 | model against extracted core | CI 5aa18e9 | met |
+| logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | CI 5aa18e9 | met |
+| logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | CI 5aa18e9 | met |
+| logic_route | logic_flow | 0 violations | 0 |  |  | routed | CI 5aa18e9 | met |
+| logic_setup | logic_flow | at least 0 ns, slow and fast, 5% derate | 27517 |  |  | routed | CI 5aa18e9 | met |
+| logic_hold | logic_flow | at least 0 ns, slow and fast, 5% derate | 0.0308 |  |  | routed | CI 5aa18e9 | met |
+| doubler_reverse | doubler_dc | at most 30 pA |  | 0.0356 | 194 | schematic | CI 5aa18e9 | missed, out of reach |
+| doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 390 | 240 | schematic | CI 5aa18e9 | missed, out of reach |
+| doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 181 | schematic | CI 5aa18e9 | met |
+| hold_step | divider | at most 1 mV | 0.177 | 0.222 | 0.442 | extracted core | CI 5aa18e9 | met |
+| injection | injection | at most 1 pA | 0.00741 |  | 0.563 | extracted core | CI 5aa18e9 | met |
+| forward_bias | injection | at most 200 mV |  |  | 111 | extracted core | CI 5aa18e9 | met |
+| clear_forward_bias | quiescent | at most 200 mV at 27 and 70 C | 177 |  | 110 | extracted core | CI 5aa18e9 | met |
+| hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 25.7 to 27.1 |  |  | extracted core | CI 5aa18e9 | met |
+| switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | schematic | CI 5aa18e9 | met |
+| shifter_static | lshift | at most 30 pA | 0.019 to 0.0349 | 0.00681 to 0.0108 | 0.526 to 1.04 | schematic | CI 5aa18e9 | met |
+| logic_leakage | logic_flow | at most 1.5 nW (Liberty, typical) | 1.47 |  |  | routed | CI 5aa18e9 | met |
+| trim_lsb | array (sense_core) | 22.5 to 27.5 mV | 25.3 | 25.3 | 25.4 | layout | CI 5aa18e9 | met |
+| tap_ratio | array (sense_core) | 0.22 to 0.30 | 0.262 | 0.261 | 0.263 | layout | CI 5aa18e9 | met |
+| tail_current | mirror (sense_core) | 1.8 to 2.2 nA | 2.01 | 2 | 2.19 | layout | CI 5aa18e9 | met |
+| comparator_hysteresis | comparator_alone (sense_core) | 20 to 60 mV | 31.6 | 29.4 | 35.6 | layout | CI 5aa18e9 | met |
+| tie_distance | lub (sense_core) | at most 20 um | 12 |  |  | layout | CI 5aa18e9 | met |
+| wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | CI 5aa18e9 | met |
+| doubler_reverse | doubler_dc (doubler) | at most 30 pA |  | 0.038 | 128 | extracted doubler | CI 5aa18e9 | missed, out of reach |
+| doubler_forward | doubler_dc (doubler) | at most 350 mV at 200 nA |  | 389 | 238 | extracted doubler | CI 5aa18e9 | missed, out of reach |
+| doubler_gain | doubler_pump (doubler) | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 180 | extracted doubler | CI 5aa18e9 | met |
+| collected_share | doubler_well (doubler) | at most 1 % of the D1 current | 0.0879 | 0.0376 | 0.455 | extracted doubler | CI 5aa18e9 | met |
+| wide_line_space | wide_space (doubler) | 0 violations | 0 |  |  | extracted doubler | CI 5aa18e9 | met |
 
-The quiescent figure is the worst of codes 7, 8 and 9 (6.83, 6.60 and 6.45 nW in the CI run at 4af46bb) with VMEMS and VSTORE both held at 3.0 V, averaged over one 100 ms period with one refresh in it. It was taken with the synthesised sequencer, whose Liberty leakage is 1.43 nW. The routed sequencer sums to 1.47 nW (bench logic_flow). Outside CI, `signoff sim signoff/henmark_trip.toml quiescent --corner typical` gave 6.96 nW with the routed sequencer and 6.83 nW with the synthesised one on otherwise equal sources. In transistors the routed sequencer idles at 1.31 nA (1.57 nW) and the synthesised one at 1.20 nA (`make seq`), so the simulation sits above the Liberty sum that the 1.5 nW budget is written against. The bias currents (IBIAS 0.5 nA, tail 2 nA, second stage 1 nA, cascode replica and output diode 0.25 nA each, hysteresis about 57 pA) take about 5.1 nW at 1.2 V.
+The quiescent figure is the worst of codes 7, 8 and 9 (6.96, 6.73 and 6.58 nW) with VMEMS and VSTORE both held at 3.0 V, averaged over one 100 ms period with one refresh in it, with the routed sequencer. Its Liberty leakage sums to 1.47 nW (bench logic_flow), but in transistors it idles at 1.31 nA (1.57 nW, `make seq`), so the simulation sits above the Liberty sum that the 1.5 nW budget is written against. The bias currents (IBIAS 0.5 nA, tail 2 nA, second stage 1 nA, cascode replica and output diode 0.25 nA each, hysteresis about 57 pA) take about 5.1 nW at 1.2 V.
 
-The offset before trim spans -134 to +162 mV at VMEMS (3 sigma about the mean of 20 samples), inside the trim range of about +175 and -200 mV around code 8. The 20 samples chose codes 4 to 12 and trimmed to within 13.4 mV.
+The offset before trim spans -109 to +175 mV at VMEMS (3 sigma about the mean of 20 samples, mean +32.9 mV, sigma 47.4 mV), inside the trim range. The 20 samples chose codes 3 to 11 and trimmed to within 14.0 mV. The earlier CI run at 4af46bb gave -134 to +162 mV about a mean of +13.8 mV. Its samples were other dies, because the divider switches have since gained the late clear's devices, which draw their own mismatch.
 
-The trimmed trip points below come from `make plots` (bench plot_trip, whole macro with the sensing core extracted, at the three corners and the five crossings of `benches/crossings.toml`), which takes the code from the production search at typical and 27 C and then ramps VMEMS at that code at 5 V/s from 2.75 V to 3.3 V and back, 1 ms after a refresh. That run has no 100 ms hold, so the rising points, read about 50 ms after the refresh, carry little of the divider's droop (+23.1 mV at fast_hot against +53.8 mV in the trip row). The falling points are read about 185 ms after the refresh, and at the hot corners the droop of that time narrows the gap between the two points.
+The trimmed trip points below come from `make plots` at commit f715300, before the late clear (bench plot_trip, whole macro with the sensing core extracted, at the three corners and the five crossings of `benches/crossings.toml`), which takes the code from the production search at typical and 27 C and then ramps VMEMS at that code at 5 V/s from 2.75 V to 3.3 V and back, 1 ms after a refresh. That run has no 100 ms hold, so the rising points, read about 50 ms after the refresh, carry little of the divider's droop (+23.1 mV at fast_hot against +53.8 mV in the trip row). The falling points are read about 185 ms after the refresh, and at the hot corners the droop of that time narrows the gap between the two points.
 
 ![trimmed rising and falling trip points at the corners and crossings](trip_corners.png)
 
@@ -231,6 +237,17 @@ The delay bench also prints the headroom at the rising threshold from a transien
 | OUT low, switching point, high (mV) | 349, 371, 375 | 438, 459, 463 | 232, 252, 258 |
 
 The pair's thin-oxide gates tunnel 0.16 to 0.79 pA into VG. The tap has no DC path between CLEARs, so VG rises 67 to 123 mV above VDIV/4 over 80 ms (comparator schematic runs). The rise is common to both gates, so the thresholds do not move, and it reaches a floating VDIV through CX by about 1 percent. The injection bench's 100 ms holds include it.
+
+## Open rows
+
+These rows stay printed as missed, each with its best figure. The records in `doc/records` and the design failure notes hold the attempts that show them out of reach.
+
+| row | best figure | limit | why it is out of reach | records |
+|---|---|---|---|---|
+| doubler_reverse | 128 pA at fast_hot (extracted doubler), 194 pA (schematic) | at most 30 pA | the diode-connected hv PMOS leaks about 9.7 pA per um of W at 3.3 V and 70 C, so 30 pA allows about 3 um | five diode sizes, "Doubler diode" records |
+| doubler_forward | 389 mV at slow_cold | at most 350 mV at 200 nA | 350 mV needs W/L of about 160 at L of 0.45 um or more, which leaks over 700 pA at fast_hot | the same five sizes |
+| quiescent_power_stretch | 6.96 nW at typical | at most 5 nW (stretch) | the fixed tail and bench currents, the sequencer and the VMEMS draw take about 4.95 nW before the second stage draws any current | "Bias currents against the quiescent stretch row", three bias cuts |
+| input_noise | 458, 433 and 497 uV rms (.noise estimate) | at most 300 uV rms (stretch) | 300 uV needs an input pair about 4 um wide, which injects 8.1 pA into VDIV at fast_hot against the injection row's 1 pA | "Input pair against the noise stretch row", ten sizes |
 
 ## Python model
 
@@ -255,32 +272,35 @@ The block runs are these, in the order that bench model makes them:
 
 The thresholds measured on the ramp lie past the static ones by the ramp's lag, s (t0 + sqrt(2Q/s)), about 2 mV at VDIV. The step overdrives are counted from the ramp thresholds, so the static thresholds, t0 and Q are fitted together until the lag agrees with the fit. This is also why the static hysteresis below lies 3 to 4 mV under the figures of bench hysteresis, which are taken on a faster triangle.
 
-Parameters and results of bench model (`signoff sim` runs, sensing core extracted; the code comes from the typical search at every corner):
+Parameters and results of bench model (CI run at 5aa18e9, sensing core extracted; the code comes from the typical search at every corner):
 
 | parameter | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | code | 7 | 7 | 7 |
 | divider ratio D at code 7 | 3.686 | 3.683 | 3.690 |
-| trim step at VMEMS (mV) | 24.76 | 24.83 | 24.77 |
-| offset at VDIV (mV) | -1.59 | -0.04 | -0.59 |
-| static rising, falling threshold at VDIV (mV) | 809.45, 787.38 | 810.39, 789.54 | 811.94, 786.89 |
-| static hysteresis at VDIV (mV) | 22.08 | 20.85 | 25.05 |
+| trim step at VMEMS (mV) | 24.76 | 24.83 | 24.78 |
+| offset at VDIV (mV) | -1.57 | -0.04 | -0.59 |
+| static rising, falling threshold at VDIV (mV) | 809.48, 787.37 | 810.39, 789.54 | 811.94, 786.89 |
+| static hysteresis at VDIV (mV) | 22.11 | 20.85 | 25.05 |
 | rising edge t0 (us), Q (mV us) | 30.2, 1323 | 29.7, 1251 | 32.1, 1548 |
-| falling edge t0 (us), Q (mV us) | 32.1, 1361 | 32.7, 1252 | 29.1, 1632 |
-| delay to HGATE at 10 mV static overdrive, rising, falling (us) | 164, 173 | 158, 164 | 187, 196 |
-| injection at VDIV (mV) | -0.56 | -0.47 | -0.70 |
+| falling edge t0 (us), Q (mV us) | 32.3, 1359 | 32.7, 1251 | 29.1, 1632 |
+| delay to HGATE at 10 mV static overdrive, rising, falling (us) | 163, 173 | 158, 164 | 187, 196 |
+| injection at VDIV (mV) | -0.56 | -0.47 | -0.72 |
 | droop with VMEMS held at 2.75 V, 2.9 V (mV/s at VDIV) | +2.9, +4.0 | +3.1, +3.1 | -91.5, -93.3 |
-| input noise at VDIV, .noise estimate (uV rms) | 457 | 432 | 495 |
+| input noise at VDIV, .noise estimate (uV rms) | 457 | 433 | 495 |
 | the same referred to VMEMS, .noise estimate (mV rms) | 1.69 | 1.59 | 1.83 |
-| model trip point (V) | 2.9920 | 2.9924 | 3.0255 |
+| model trip point (V) | 2.9922 | 2.9924 | 3.0255 |
 | transistors' trip point (V) | 2.9916 | 2.9920 | 3.0231 |
-| model_trip, model less transistors (mV) | 0.41 | 0.38 | 2.36 |
+| model_trip, model less transistors (mV) | 0.52 | 0.38 | 2.39 |
+| harvest record: cycles in 20 periods | 40 | 41 | 40 |
+| harvest record: VSTORE gain (mV) | 37.3 | 37.6 | 37.0 |
+| harvest record: net power (nW) | 40.6 | 40.7 | 40.6 |
 
-The holds were run once more at a fifth of their maximum step (10 us in place of 50 us, `signoff sim` of bench model outside CI, extracted core). The droop at typical read +3.3 and +3.7 mV/s in place of +2.9 and +4.0 mV/s, and model_trip moved from 0.41 to 0.43 mV at typical and from 0.38 to 0.88 mV at slow_cold. The droop at fast_hot raises the trip point by about 20 mV over the 57 ms between the sample and the decision, so a model without it would miss model_trip there. The delays at 10 mV are counted from the static threshold, and the slower edge lies 48 to 64 us above the delay row's figures (121, 116 and 132 us). The delay bench counts its 10 mV from a threshold found on its own 2 mV/ms triangle, which already lies about 2 mV past the static one, and counted that way the model's rising delay at typical is about 140 us. We have not reconciled the rest of the difference, which lies between the two set-ups (the delay bench steps 8 ms after its CLEAR, bench model 6 ms after). The noise is the pair's .noise at its balance, and no transient noise run stands behind it.
+The holds were run once more at a fifth of their maximum step (10 us in place of 50 us, `signoff sim` of bench model outside CI, extracted core). The droop at typical read +3.3 and +3.7 mV/s in place of +2.9 and +4.0 mV/s, and model_trip moved from 0.41 to 0.43 mV at typical and from 0.38 to 0.88 mV at slow_cold (both before the late clear). The droop at fast_hot raises the trip point by about 20 mV over the 57 ms between the sample and the decision, so a model without it would miss model_trip there. The delays at 10 mV are counted from the static threshold, and the slower edge lies 25 to 34 us above the delay row's figures (145, 139 and 162 us). The delay bench counts its 10 mV from a threshold found on its own 2 mV/ms triangle, which already lies about 2 mV past the static one, so it sees a larger overdrive than the model's 10 mV. We have not reconciled the rest of the difference, which lies between the two set-ups (the delay bench steps 8 ms after its CLEAR, bench model 6 ms after). The noise is the pair's .noise at its balance, and no transient noise run stands behind it.
 
 ### Trim yield
 
-`python3 -m model.trim_yield --mean MV --sigma MV` gives the share of dies whose offset at code 8 (mV at VMEMS, normal) some code from 0 to 15 trims to within 40 mV. Code c moves the trip point by (c - 8) steps, so at 25 mV a step the offsets from -215 to +240 mV can be trimmed. The mismatch run of bench trim_mc (CI run) gives a mean of +13.8 mV and a sigma of 49.2 mV (-134 to +162 mV as 3 sigma about the mean), and the command then gives a yield of 0.999996, about 4 ppm of dies lost, at a step of 25 mV. The bench model does not read these figures, so the command takes them as arguments.
+`python3 -m model.trim_yield --mean MV --sigma MV` gives the share of dies whose offset at code 8 (mV at VMEMS, normal) some code from 0 to 15 trims to within 40 mV. Code c moves the trip point by (c - 8) steps, so at 25 mV a step the offsets from -215 to +240 mV can be trimmed. The mismatch run of bench trim_mc (CI run at 5aa18e9) gives a mean of +32.9 mV and a sigma of 47.4 mV (-109 to +175 mV as 3 sigma about the mean), and the command then gives a yield of 0.999994, about 6 ppm of dies lost, at a step of 25 mV. The bench model does not read these figures, so the command takes them as arguments.
 
 ## Runs outside CI
 
@@ -301,7 +321,7 @@ The holds were run once more at a fifth of their maximum step (10 us in place of
 | lshift, crossover peak (nA) | 279 | 767 | 392 | 690 | 277 |
 | hswitch, on resistance (MOhm) | 3.84 | 2.76 | 3.51 | 3.51 | 3.02 |
 
-The doubler misses its own rows at the ff crossings and at ss_passives_bcs, as it does at the corners (out of reach, see the pending list). The injection bench was rerun at all five crossings with the tail park and with holds from VDIV = 0 (`signoff sim benches/crossings.toml injection`, sensing core extracted), and its two rows of the table come from that run. Before the park the forward bias was 286 mV at ss and 70 C, with VDIV and VG grounded in CLEAR, against the 200 mV that the specification sets at 70 C. It is now 188 mV there. At 0 C (ff_cold, ss_passives_bcs) the specification sets no bound, and the injection there is below 0.01 pA. The forward bias at the CLEAR edge in the whole macro is not in this bench. Row clear_forward_bias of bench quiescent covers it, and `signoff sim benches/crossings.toml quiescent --corner ss_hot` gave 187 mV there. The divider's step and hold figures come from a run with 77 CBOT units, before the array was re-centred on its extraction.
+The doubler misses its own rows at the ff crossings and at ss_passives_bcs, as it does at the corners (out of reach, section Open rows). The injection bench was rerun at all five crossings with the tail park and with holds from VDIV = 0 (`signoff sim benches/crossings.toml injection`, sensing core extracted), and its two rows of the table come from that run. Before the park the forward bias was 286 mV at ss and 70 C, with VDIV and VG grounded in CLEAR, against the 200 mV that the specification sets at 70 C. It is now 188 mV there. At 0 C (ff_cold, ss_passives_bcs) the specification sets no bound, and the injection there is below 0.01 pA. The forward bias at the CLEAR edge in the whole macro is not in this bench. Row clear_forward_bias of bench quiescent covers it, and `signoff sim benches/crossings.toml quiescent --corner ss_hot` gave 187 mV there. The divider's step and hold figures come from a run with 77 CBOT units, before the array was re-centred on its extraction.
 
 The trip bench's 100 ms hold was rerun once outside CI with its maximum time step divided by five: the CI run's refresh_2v0 deck at slow_cold (sensing core extracted) drifted VDIV by +0.65 mV at a 50 us step and +0.23 mV at 10 us over the hold, referred to VMEMS, 0.42 mV apart. The divider bench does the same in every CI run (row hold_step).
 
@@ -343,7 +363,7 @@ The equations are integrated by SciPy's LSODA between the controller's events, w
 | edge charge | 1.38 pC from VMEMS at each switch edge | bench lshift at typical (schematic, run outside CI), the larger of its two edges |
 | quiescent draw | 6.96 nW | bench quiescent at typical with the routed sequencer (run outside CI, sensing core extracted) |
 
-These are the model's own defaults, used by `make harvest-sweep`. In CI the bench model runs the harvest bench's 20 periods once at each corner, after its fit. There the rising threshold, the divider ratio at the trimmed code, the hysteresis and the delay (the mean of both edges at 10 mV, to the switch gate) come from the block runs at that corner, and the other parameters keep the values above. At typical it gave 40 cycles, 37.3 mV of VSTORE gain and 40.6 nW net (`signoff sim signoff/henmark_trip.toml model --corner typical`, run outside CI).
+These are the model's own defaults, used by `make harvest-sweep`. In CI the bench model runs the harvest bench's 20 periods once at each corner, after its fit. There the rising threshold, the divider ratio at the trimmed code, the hysteresis and the delay (the mean of both edges at 10 mV, to the switch gate) come from the block runs at that corner, and the other parameters keep the values above. Its figures at the three corners are in the table of section Python model (CI run at 5aa18e9).
 
 ### Agreement with the transistors
 
@@ -352,11 +372,11 @@ Before any sweep the model has to reproduce the harvest bench: 20 periods at 56 
 | figure | transistors | model | bound |
 |---|---|---|---|
 | cycles | 39 | 40 | within 10 % (met, +2.6 %) |
-| VSTORE gain (mV) | 36.72 | 37.05 | within 20 % (met, +0.9 %) |
+| VSTORE gain (mV) | 36.74 | 37.05 | within 20 % (met, +0.8 %) |
 | charge into VSTORE (nC) | 8.41 | 8.42 | |
 | VMEMS peak (V) | 3.041 | 3.020 | |
 
-The model figures come from the run of `make harvest-sweep` below. The transistor figures come from `signoff sim signoff/henmark_trip.toml harvest --corner typical` (sensing core extracted, the other blocks schematic) on the revision before the tail park, whose comparator had 24.9 mV of hysteresis and 121 us of delay. The CI runs since then give 39 cycles at typical as well. The charge into VSTORE was taken from the VSTORE waveform of a copy of that deck, as the gain plus the load's charge.
+The model figures come from the run of `make harvest-sweep` below. The transistors' cycles and VSTORE gain come from bench harvest at typical in the CI run at 5aa18e9 (sensing core extracted, the other blocks schematic). Their charge into VSTORE and VMEMS peak come from a copy of that deck on the revision before the tail park, whose comparator had 24.9 mV of hysteresis and 121 us of delay, and which gave 39 cycles and 36.72 mV as well. The charge was taken from the VSTORE waveform, as the gain plus the load's charge.
 
 Note that the VSTORE gain is the small difference between the charge delivered and the load's 7.2 nC, so 20 % of the gain is about 3 % of the charge. The first version of the model left out the 2 pF on P1 and P2 and used a linear switch. It gave 40 cycles and 55.6 mV, because without a path to ground the doubler's capacitor chain carries no current between conductions and VMEMS never sags. The transistor VMEMS sags by about 4.5 mV per ms while P1 and P2 swing.
 
