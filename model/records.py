@@ -5,15 +5,16 @@ class RecordError(ValueError):
     pass
 
 
-def read_table(path, names):
-    """Columns of an ngspice wrdata table (wr_singlescale, wr_vecnames) by name, the scale first."""
+def read_table(path, names, least=3, scale=True):
+    """Columns of a whitespace table with a header line (an ngspice wrdata table with wr_singlescale and
+    wr_vecnames, the scale first, unless `scale` is false), as arrays by name."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
-        raise RecordError(f"{path}: cannot read the block record ({error.strerror})") from None
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
     if not lines:
-        raise RecordError(f"{path}: the block record is empty")
+        raise RecordError(f"{path}: empty")
 
     header = [name.lower() for name in lines[0]]
     missing = [name for name in names if name.lower() not in header]
@@ -28,13 +29,13 @@ def read_table(path, names):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise RecordError(f"{path}:{number}: a field is not a number") from None
-    if len(rows) < 3:
-        raise RecordError(f"{path}: only {len(rows)} samples in the block record")
+    if len(rows) < least:
+        raise RecordError(f"{path}: only {len(rows)} rows of data")
 
     values = np.array(rows)
     if not np.all(np.isfinite(values)):
         raise RecordError(f"{path}: a field is not finite")
-    if np.any(np.diff(values[:, 0]) <= 0):
+    if scale and np.any(np.diff(values[:, 0]) <= 0):
         raise RecordError(f"{path}: the scale ({lines[0][0]}) does not increase")
     return {name: values[:, header.index(name.lower())] for name in names}
 

@@ -49,7 +49,7 @@ def test_garbled_or_missing_table_fails(name, message):
 def test_header_alone_fails(tmp_path):
     path = tmp_path / "table.txt"
     path.write_text("overdrive_mv delay_rise_us delay_fall_us\n")
-    with pytest.raises(PlotError, match="no data"):
+    with pytest.raises(PlotError, match="only 0 rows"):
         read_table(path, COLUMNS)
 
 

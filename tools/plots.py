@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import subprocess
 import sys
@@ -10,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from model import records  # noqa: E402
 from trim.production import RAMP_START, RAMP_TOP, TARGET, Bench, TrimFailure, typical_header  # noqa: E402
 from trim.record import RecordError, release_point, trip_point  # noqa: E402
 
@@ -31,31 +31,10 @@ class PlotError(ValueError):
 def read_table(path, columns):
     """Columns of a whitespace-separated table with a header line, as lists of floats."""
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise PlotError(f"{path}: cannot read ({error.strerror})") from None
-    if len(lines) < 2:
-        raise PlotError(f"{path}: no data below the header")
-
-    header = [name.lower() for name in lines[0]]
-    for name in columns:
-        if name not in header:
-            raise PlotError(f"{path}: no column {name} in the header {' '.join(lines[0])}")
-
-    table = {name: [] for name in columns}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise PlotError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise PlotError(f"{path}:{number}: a field is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise PlotError(f"{path}:{number}: a field is not finite")
-        for name in columns:
-            table[name].append(values[header.index(name)])
-    return table
+        table = records.read_table(path, columns, least=1, scale=False)
+    except records.RecordError as error:
+        raise PlotError(str(error)) from None
+    return {name: table[name].tolist() for name in columns}
 
 
 def crossing(x, y, level, rising, start=0):
