@@ -214,15 +214,15 @@ The quiescent figure is the worst of codes 7, 8 and 9 (6.96, 6.73 and 6.58 nW) w
 
 The offset before trim spans -109 to +175 mV at VMEMS (3 sigma about the mean of 20 samples, mean +32.9 mV, sigma 47.4 mV), inside the trim range. The 20 samples chose codes 3 to 11 and trimmed to within 14.0 mV. The earlier CI run at 4af46bb gave -134 to +162 mV about a mean of +13.8 mV. Its samples were other dies, because the divider switches have since gained the late clear's devices, which draw their own mismatch.
 
-The trimmed trip points below come from `make plots` at commit f715300, before the late clear (bench plot_trip, whole macro with the sensing core extracted, at the three corners and the five crossings of `benches/crossings.toml`), which takes the code from the production search at typical and 27 C and then ramps VMEMS at that code at 5 V/s from 2.75 V to 3.3 V and back, 1 ms after a refresh. That run has no 100 ms hold, so the rising points, read about 50 ms after the refresh, carry little of the divider's droop (+23.1 mV at fast_hot against +53.8 mV in the trip row). The falling points are read about 185 ms after the refresh, and at the hot corners the droop of that time narrows the gap between the two points.
+The trimmed trip points below come from `make plots` at commit fe9dab7 (bench plot_trip, whole macro with the sensing core extracted, at the three corners and the five crossings of `benches/crossings.toml`), which takes the code from the production search at typical and 27 C and then ramps VMEMS at that code at 5 V/s from 2.75 V to 3.3 V and back, 1 ms after a refresh. That run has no 100 ms hold, so the rising points, read about 50 ms after the refresh, carry little of the divider's droop (+23.1 mV at fast_hot against +53.8 mV in the trip row). The falling points are read about 185 ms after the refresh, and at the hot corners the droop of that time narrows the gap between the two points.
 
 ![trimmed rising and falling trip points at the corners and crossings](trip_corners.png)
 
-The comparator's transfer below comes from `make plots` (bench plot_hysteresis, the hysteresis bench with a triangle 60 mV either side of VREF at 2 mV/ms, at the three corners, sensing core extracted), and its hysteresis lies within 1.1 mV of the hysteresis row's figures.
+The comparator's transfer below comes from the same run of `make plots` (bench plot_hysteresis, the hysteresis bench with a triangle 60 mV either side of VREF at 2 mV/ms, at the three corners, sensing core extracted), and its hysteresis lies within 1.1 mV of the hysteresis row's figures.
 
 ![TRIP against VDIV swept up and down at three corners](hysteresis.png)
 
-The delays below come from `make plots` (bench plot_delay, the delay bench's triangle and steps repeated for overdrives of 2 to 50 mV, at the three corners, sensing core extracted), and at 10 mV the slower edge gives the delay row's figures.
+The delays below come from the same run (bench plot_delay, the delay bench's triangle and steps repeated for overdrives of 2 to 50 mV, at the three corners, sensing core extracted), and at 10 mV the slower edge gives the delay row's figures.
 
 ![delay to HGATE against overdrive, both edges, three corners](delay.png)
 
