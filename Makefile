@@ -15,7 +15,7 @@ FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/refresh_seq/base
 FLOW_SOURCES := rtl/refresh_seq.sv $(wildcard flow/*)
-SEQ_PORTS := CLK,REFRESH,RST_N,SAMPLE,CLEAR
+SEQ_PORTS := GCLK,REFRESH,RST_N,SAMPLE,CLEAR,HOLD
 
 logic: build/spice/refresh_seq.spice
 flow: $(FLOW_RESULTS)/6_final.odb
@@ -37,11 +37,11 @@ build/spice/refresh_seq.spice: $(FLOW_WORK)/refresh_seq.v tools/netlist_to_spice
 	mkdir -p build/spice
 	$(PYTHON) tools/netlist_to_spice.py --ports $(SEQ_PORTS) $< $(CELLS_SPICE) $(LIBERTY) $@
 
-# Transistor-level check of the sequencer netlist at typical, outside sign-off
+# Transistor-level check of the sequencer netlist and its clock gate at typical, outside sign-off
 seq: logic
 	rm -rf build/seq && mkdir -p build/seq && cp benches/seq.sp build/seq/
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/seq/
-	sed -i 's|\.\./build/spice/|../spice/|' build/seq/seq.sp
+	sed -i 's|\.\./build/spice/|../spice/|; s|\.\./cells/|../../cells/|' build/seq/seq.sp
 	cd build/seq && PDK=ihp-sg13g2 ngspice -b seq.sp | grep -E '^[a-z_]+ = '
 
 # SENSING CORE LAYOUT

@@ -1,6 +1,8 @@
-* seq: synthesised refresh sequencer through reset and one refresh request, then its idle current
+* seq: synthesised refresh sequencer and its clock gate through reset and one refresh request, then the idle current
 .include ../build/spice/refresh_seq.spice
+.include ../cells/clock_gate.spice
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .temp 27
 * gmin and abstol at 1e-15 so that no junction adds a simulator current to the idle figure
 .options method=gear reltol=1e-5 gmin=1e-15 abstol=1e-15
@@ -17,12 +19,15 @@
 
 * SUPPLY AND DEVICE
 vdd vdd 0 {vdd}
-xdut clk refresh rst_n sample clear vdd 0 refresh_seq
+xgate clk hold gclk vdd 0 clock_gate
+xdut gclk refresh rst_n sample clear hold vdd 0 refresh_seq
 
 * OUTPUT LOADS
-* level-shifter input and wire on SAMPLE, both reset gates and wire on CLEAR
+* level-shifter input and wire on SAMPLE, both reset gates and wire on CLEAR, wires of GCLK and HOLD
 csample sample 0 10f
 cclear clear 0 20f
+cgclk gclk 0 5f
+chold hold 0 5f
 
 * RESET AND CLOCK
 * RST_N rises at 20 us with two CLK edges after it. The request is sampled at t_request and CLK

@@ -16,7 +16,8 @@ xcomp VDIV VG VREF ITAIL ISTAGE IHYST ICAS OUT TRIP SAMPLE VTOP VDD VSS comparat
 xwells VDIV VREF VSS input_wells
 
 * SEQUENCER
-xseq CLK REFRESH RST_N SAMPLE CLEAR VDD VSS refresh_seq
+xgate CLK HOLD GCLK VDD VSS clock_gate
+xseq GCLK REFRESH RST_N SAMPLE CLEAR HOLD VDD VSS refresh_seq
 
 * WIRE LOADS
 * Estimates for a compact floorplan, the gates running about 100 um. The drawn sensing core carries its own
@@ -26,6 +27,8 @@ xw_sgate SGATE VSS cparasitic c=10f
 xw_trip TRIP VSS cparasitic c=15f
 xw_sample SAMPLE VSS cparasitic c=5f
 xw_clear CLEAR VSS cparasitic c=10f
+xw_gclk GCLK VSS cparasitic c=5f
+xw_hold HOLD VSS cparasitic c=5f
 xw_vmems VMEMS VSS cparasitic c=30f
 
 .ends henmark_trip

@@ -16,10 +16,11 @@ export NUM_CORES = 1
 # SYNTHESIS
 # No fsm pass, because it would re-encode the Gray states. The dfrbp cells carry a Q_N stage that
 # leaks about 57 pW more than dfrbpq_1, and stronger drives leak in proportion to their size and
-# buy nothing at 32 kHz.
+# buy nothing at 32 kHz. The nand2b and nor2b cells hide an inverter, and synthesis built HOLD from
+# a nor2b_1 and one more inverter where a nor2_1 does.
 export SYNTH_ARGS = -nofsm
 export ABC_AREA = 1
-export DONT_USE_CELLS = sg13g2_dfrbp_* sg13g2_sdf* sg13g2_*_2 sg13g2_*_4 sg13g2_*_8 sg13g2_*_16
+export DONT_USE_CELLS = sg13g2_dfrbp_* sg13g2_sdf* sg13g2_nand2b_* sg13g2_nor2b_* sg13g2_*_2 sg13g2_*_4 sg13g2_*_8 sg13g2_*_16
 
 # CORNERS
 export CORNERS = slow fast
@@ -49,6 +50,6 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export REFRESH_SEQ_SDC = $(SDC_FILE)
 
-# Hold repair aims 20 ps above zero. REFRESH has about 45 ps of hold slack at the fast corner
-# before the derate, and a 50 ps margin made the flow add a dlygate4sd3_1, which costs 400 pW.
+# Hold repair aims 20 ps above zero. A larger margin only adds delay cells such as dlygate4sd3_1,
+# which costs 400 pW.
 export HOLD_SLACK_MARGIN = 0.02

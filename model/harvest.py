@@ -77,7 +77,7 @@ class Controller:
     hysteresis: float = 26.5e-3  # V at the comparator input
     delay: float = 145e-6  # s, either decision to the harvest switch
     switch: HarvestSwitch = field(default_factory=lambda: HarvestSwitch.from_bench(3.17e6, 196.0))
-    draw: float = 6.96e-9  # W, quiescent
+    draw: float = 6.88e-9  # W, quiescent
     edge_charge: float = 1.38e-12  # C from VMEMS at each HGATE edge
     refresh_period: float = 0.1  # s
     refresh_blank: float = 2 / 32768  # s, CLEAR and RELEASE

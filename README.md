@@ -1,6 +1,6 @@
 # henmark-trip
 
-henmark-trip is a trimmed nanowatt harvest controller, a hard macro on IHP SG13G2 for a wearable sensor patch. It watches the high node (VMEMS) of the Bennet doubler of an electrostatic MEMS vibration harvester through a trimmed capacitive divider. A bulk-driven comparator in weak inversion closes a current-limited hv PMOS switch from VMEMS into a 33 nF storage capacitor when VMEMS rises through 3.0 V, and opens it again about 99 mV lower (D times the 26.5 mV of hysteresis from bench hysteresis at typical, sensing core extracted). The whole macro draws 6.96 nW at typical against a limit of 8 nW (bench quiescent, worst of three trim codes, sensing core extracted, in the CI run below).
+henmark-trip is a trimmed nanowatt harvest controller, a hard macro on IHP SG13G2 for a wearable sensor patch. It watches the high node (VMEMS) of the Bennet doubler of an electrostatic MEMS vibration harvester through a trimmed capacitive divider. A bulk-driven comparator in weak inversion closes a current-limited hv PMOS switch from VMEMS into a 33 nF storage capacitor when VMEMS rises through 3.0 V, and opens it again about 99 mV lower (D times the 26.5 mV of hysteresis from bench hysteresis at typical, sensing core extracted). The whole macro draws 6.88 nW at typical against a limit of 8 nW, whether CLK is stopped outside the refresh windows or runs all the time (bench quiescent, worst of three trim codes and both CLK cases, sensing core extracted, `signoff sim` outside CI).
 
 ```
  MEMS C(x) and doubler capacitors (off chip)
@@ -11,10 +11,12 @@ henmark-trip is a trimmed nanowatt harvest controller, a hard macro on IHP SG13G
                     | VTOP                   ^ TRIP, SAMPLE (1.2 V domain)
              [cap_array + trim]--VDIV-->[comparator]--TRIP    <- VREF, IBIAS via [bias_mirror]
                     | reset switches
-             [refresh_seq] <- CLK, REFRESH, RST_N             TRIM[3:0] -> trim switch gates
+             [refresh_seq] <- REFRESH, RST_N                  TRIM[3:0] -> trim switch gates
+                  ^ GCLK   | HOLD
+             [clock_gate] <- CLK
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/` on the kit's devices, and the sequencer is SystemVerilog in `rtl/`, taken through the kit's stock OpenROAD flow (`flow/`) and simulated as transistors in the whole-macro benches from its routed netlist, fill cells included. The sensing core (comparator, bias_mirror and the divider's cap_array) is drawn by `layout/sense_core.py` with gdstk from the kit's PCells, checked by DRC and LVS, and every bench that holds those cells simulates their extraction. The doubler is drawn by `layout/doubler_cell.py`, with its ground diode inside a substrate tie ring and an n-well collector ring on VMEMS. Its own configuration simulates its extraction, while the whole-macro benches still hold its schematic (see `signoff/pending`). `doc/datasheet.md` describes the design, its ports and operation, `doc/design_review.rst` the review findings and what covers each, and `doc/failures.md` the design failures met on the way. The Python model in `model/` takes its parameters from block runs of the same netlists at each corner (bench model), and the datasheet gives its equations.
+Every block is a hand-written SPICE subcircuit in `cells/` on the kit's devices, and the sequencer is SystemVerilog in `rtl/`, taken through the kit's stock OpenROAD flow (`flow/`) and simulated as transistors in the whole-macro benches from its routed netlist, fill cells included. Its flip-flops take their clock from a thick-oxide clock gate, which keeps CLK from them while the sequencer idles without a request, so CLK may run all the time. The sensing core (comparator, bias_mirror and the divider's cap_array) is drawn by `layout/sense_core.py` with gdstk from the kit's PCells, checked by DRC and LVS, and every bench that holds those cells simulates their extraction. The doubler is drawn by `layout/doubler_cell.py`, with its ground diode inside a substrate tie ring and an n-well collector ring on VMEMS. Its own configuration simulates its extraction, while the whole-macro benches still hold its schematic (see `signoff/pending`). `doc/datasheet.md` describes the design, its ports and operation, `doc/design_review.rst` the review findings and what covers each, and `doc/failures.md` the design failures met on the way. The Python model in `model/` takes its parameters from block runs of the same netlists at each corner (bench model), and the datasheet gives its equations.
 
 The drawn comparator (input pair mirror-symmetric at the left, each device in its own n-well; load, thick-oxide stage and output logic to the right):
 
@@ -22,7 +24,7 @@ The drawn comparator (input pair mirror-symmetric at the left, each device in it
 
 ## Results
 
-All figures come from one CI run of `make check` at commit 5aa18e9, that is `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN), `signoff/sense_core.toml` (SIGNOFF PASS) and `signoff/doubler.toml` (SIGNOFF OPEN). The datasheet's Results section explains the netlist column. Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
+The figures come from one CI run of `make check` at commit 5aa18e9, except the rows whose run column names `signoff sim` or logic_flow, which were run outside CI after the clock gate was added. The CI run is `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN), `signoff/sense_core.toml` (SIGNOFF PASS) and `signoff/doubler.toml` (SIGNOFF OPEN). The datasheet's Results section explains the netlist column. Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
 
 | row | bench | limit | typical | slow_cold | fast_hot | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|
@@ -30,8 +32,8 @@ All figures come from one CI run of `make check` at commit 5aa18e9, that is `sig
 | function_corners | ramp | at least 1 cycle | 4 | 4 | 3 | extracted core | CI 5aa18e9 | met |
 | harvest_cycles | harvest | at least 3 cycles in 20 periods | 39 | 38 | 39 | extracted core | CI 5aa18e9 | met |
 | startup | startup | at most 1000 us | 292 | 316 | 284 | extracted core | CI 5aa18e9 | met |
-| quiescent_power | quiescent | at most 8 nW | 6.96 |  |  | extracted core | CI 5aa18e9 | met |
-| quiescent_power_stretch | quiescent | at most 5 nW (stretch) | 6.96 |  |  | extracted core | CI 5aa18e9 | missed (stretch), out of reach |
+| quiescent_power | quiescent | at most 8 nW, CLK stopped or running | 6.88 |  |  | extracted core | signoff sim | met |
+| quiescent_power_stretch | quiescent | at most 5 nW (stretch), CLK stopped or running | 6.88 |  |  | extracted core | signoff sim | missed (stretch), out of reach |
 | offset_before_trim | trim_mc | 3 sigma in mV at VMEMS, reported (stretch) | -109 to 175 |  |  | extracted core | CI 5aa18e9 | reported |
 | trip_mismatch | trim_mc | within 40 mV on 20 samples | -9.58 to 14 |  |  | extracted core | CI 5aa18e9 | met |
 | trip_corners | trip | within 120 mV | -11.2 | -9.68 | 53.8 | extracted core | CI 5aa18e9 | met |
@@ -42,19 +44,19 @@ All figures come from one CI run of `make check` at commit 5aa18e9, that is `sig
 | logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | CI 5aa18e9 | met |
 | logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | CI 5aa18e9 | met |
 | logic_route | logic_flow | 0 violations | 0 |  |  | routed | CI 5aa18e9 | met |
-| logic_setup | logic_flow | at least 0 ns, slow and fast, 5% derate | 27517 |  |  | routed | CI 5aa18e9 | met |
-| logic_hold | logic_flow | at least 0 ns, slow and fast, 5% derate | 0.0308 |  |  | routed | CI 5aa18e9 | met |
+| logic_setup | logic_flow | at least 0 ns, slow and fast, 5% derate | 12258 |  |  | routed | logic_flow | met |
+| logic_hold | logic_flow | at least 0 ns, slow and fast, 5% derate | 0.162 |  |  | routed | logic_flow | met |
 | doubler_reverse | doubler_dc | at most 30 pA |  | 0.0356 | 194 | schematic | CI 5aa18e9 | missed, out of reach |
 | doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 390 | 240 | schematic | CI 5aa18e9 | missed, out of reach |
 | doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 181 | schematic | CI 5aa18e9 | met |
 | hold_step | divider | at most 1 mV | 0.177 | 0.222 | 0.442 | extracted core | CI 5aa18e9 | met |
 | injection | injection | at most 1 pA | 0.00741 |  | 0.563 | extracted core | CI 5aa18e9 | met |
 | forward_bias | injection | at most 200 mV |  |  | 111 | extracted core | CI 5aa18e9 | met |
-| clear_forward_bias | quiescent | at most 200 mV at 27 and 70 C | 177 |  | 110 | extracted core | CI 5aa18e9 | met |
+| clear_forward_bias | clear_edge | at most 200 mV at 27 and 70 C | 178 |  | 110 | extracted core | signoff sim | met |
 | hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 25.7 to 27.1 |  |  | extracted core | CI 5aa18e9 | met |
 | switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | schematic | CI 5aa18e9 | met |
 | shifter_static | lshift | at most 30 pA | 0.019 to 0.0349 | 0.00681 to 0.0108 | 0.526 to 1.04 | schematic | CI 5aa18e9 | met |
-| logic_leakage | logic_flow | at most 1.5 nW (Liberty, typical) | 1.47 |  |  | routed | CI 5aa18e9 | met |
+| logic_leakage | logic_flow | at most 1.5 nW (Liberty, typical) | 1.39 |  |  | routed | logic_flow | met |
 | trim_lsb | array (sense_core) | 22.5 to 27.5 mV | 25.3 | 25.3 | 25.4 | layout | CI 5aa18e9 | met |
 | tap_ratio | array (sense_core) | 0.22 to 0.30 | 0.262 | 0.261 | 0.263 | layout | CI 5aa18e9 | met |
 | tail_current | mirror (sense_core) | 1.8 to 2.2 nA | 2.01 | 2 | 2.19 | layout | CI 5aa18e9 | met |

@@ -11,7 +11,9 @@ henmark-trip is a nanowatt harvest controller for an electrostatic MEMS vibratio
                     | VTOP                   ^ TRIP, SAMPLE (1.2 V domain)
              [cap_array + trim]--VDIV-->[comparator]--TRIP    <- VREF, IBIAS via [bias_mirror]
                     | reset switches
-             [refresh_seq] <- CLK, REFRESH, RST_N             TRIM[3:0] -> trim switch gates
+             [refresh_seq] <- REFRESH, RST_N                  TRIM[3:0] -> trim switch gates
+                  ^ GCLK   | HOLD
+             [clock_gate] <- CLK
 ```
 
 ## Blocks
@@ -25,7 +27,8 @@ henmark-trip is a nanowatt harvest controller for an electrostatic MEMS vibratio
 | comparator | bulk-driven lv PMOS pair with gates on the tap VG, each device in its own n-well; lv NMOS mirror load with a replica-biased cascode on its output side; OUT held by a thick-oxide diode at 0.25 nA; second stage of four copies of that diode against 1 nA; Schmitt trigger of thick-oxide devices and two inverters to TRIP; hysteresis current steered by the decision; tail parked in the load's diode side while VDIV is grounded | pair 0.3u/10u, load 0.5u/150u, stage 2u/4u |
 | level_shifter | static hv latch powered from VMEMS, pull-ups current-starved by their 150 um channels, power-up keeper; used for HGATE and SGATE | pull-ups 0.3u/150u and 0.15u/150u |
 | harvest_switch | one sg13_hv_pmos from VMEMS into VSTORE, well at VMEMS | 0.3u/90u, 3.17 MOhm (bench hswitch, schematic) |
-| refresh_seq | two dfrbpq_1 flip-flops, two inv_1, three nand2_1 and one nor2_1 from rtl/refresh_seq.sv, through the kit's stock OpenROAD flow, simulated as transistors from the routed netlist | 14.9 x 11.3 um core |
+| refresh_seq | two dfrbpq_1 flip-flops, two inv_1, one nand2_1 and two nor2_1 from rtl/refresh_seq.sv, through the kit's stock OpenROAD flow, simulated as transistors from the routed netlist; its state moves on at every GCLK edge, and HOLD is high in IDLE while REFRESH is low | 14.4 x 11.3 um core |
+| clock_gate | thick-oxide NOR of CLK and HOLD and a driver, which hold GCLK high while HOLD is high | NOR PMOS 1u/0.45u, NMOS 0.3u/0.45u, driver 1u/0.45u and 0.5u/0.45u |
 
 The first level shifter was a latch current-starved from switched bias banks. It held its output only by charge between edges, and the whole macro then had no operating point. The latch that replaced it is starved by channel length, not by a bias current, so its crossover current peaks at 0.28 to 0.69 uA for a few microseconds at each edge, and each edge draws 1.3 to 1.5 pC from VMEMS (bench lshift at the three corners, schematic). Two edges every 100 ms cost under 0.1 nW.
 
@@ -41,8 +44,8 @@ The first level shifter was a latch current-starved from switched bias banks. It
 | VREF | in | 0.8 V | set point reference, D x VREF = 3.0 V |
 | IBIAS | in | 0.5 nA | bias current sunk from the pin |
 | TRIM[3:0] | in | 1.2 V CMOS | static trim code, about 25 mV a step at VMEMS, 8 nominal |
-| CLK | in | 1.2 V CMOS | 32.768 kHz, may be stopped outside the windows below |
-| REFRESH | in | 1.2 V CMOS | refresh request, synchronous to CLK, every 100 ms |
+| CLK | in | 1.2 V CMOS | 32.768 kHz, may run all the time or be stopped outside the windows below |
+| REFRESH | in | 1.2 V CMOS | refresh request, synchronous to CLK (changes within 3 us after a rising edge), every 100 ms |
 | RST_N | in | 1.2 V CMOS | asynchronous reset, active low |
 | TRIP | out | 1.2 V CMOS | comparator decision, for production trim and status |
 
@@ -52,6 +55,8 @@ CLK and REFRESH must follow two rules, and CLK may be stopped at any other time:
 
 - REFRESH is high for at least one CLK cycle. CLK runs until the fourth rising edge after the first edge that samples REFRESH low again. A request held for several cycles then restarts the sequence and still ends in IDLE.
 - CLK runs for two rising edges after RST_N rises.
+
+REFRESH comes from a register on CLK, so it changes only while CLK is high. A first request may also rise while CLK is stopped. A request that stays high into IDLE and then falls while CLK is low starts one more sequence at once, and the edges of the first rule complete it (logic bench, out-of-rule cases).
 
 ## Operation
 
@@ -63,6 +68,8 @@ The sequencer steps one CLK period at a time:
 | OPEN | off | off | CLEAR |
 | CLEAR | off | on | RELEASE (reset enters here) |
 | RELEASE | off | off | IDLE |
+
+The flip-flops take their clock from the clock gate, never from CLK itself. In IDLE with REFRESH low the sequencer raises HOLD, which holds GCLK high, so a CLK that keeps running moves no node inside the flip-flops. A request lowers HOLD, and the next rising CLK edge reaches the flip-flops and starts the sequence, which HOLD cannot stop before it is back in IDLE. HOLD rises only just after a rising edge (on the edge into IDLE, or when REFRESH falls), and falling HOLD only lowers GCLK, so GCLK carries no edge that CLK did not make.
 
 The comparator runs throughout. CLEAR grounds VTOP at once, and VDIV and the gate tap VG once VTOP has fallen below about 0.48 V, so VTOP's fall carries VDIV to ground instead of below it. During reset all three are grounded together. From OPEN to RELEASE, and whenever VTOP is below about 0.6 V (VMEMS low in IDLE), the comparator's tail current is parked in the load's diode side. The common source then sits at the diode's level instead of one VSG above the grounded VDIV well, TRIP is low and the harvest switch is open. The park ends once VTOP has risen after the series switch closes, so VDIV is back before the pair takes the tail again. The harvest switch limits the current out of VMEMS, so VMEMS (1 nF) falls slowly enough for the comparator to reopen the switch near the falling threshold (about 2.88 V, from bench hysteresis, schematic).
 
@@ -144,28 +151,30 @@ The figures come from `signoff run signoff/doubler.toml` (SIGNOFF OPEN, DRC clea
 
 The sequencer goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2), synthesis included, with the settings in `flow/`. `make logic` writes the final design's netlist with its fill cells and turns it into SPICE of the kit's cells, and the whole-macro benches simulate that netlist as transistors. The flow runs on one thread, so its result repeats exactly, in about a minute.
 
-- Synthesis keeps the Gray state code (no fsm pass) and may use only flip-flops without QN and cells of drive strength 1, because stronger cells leak in proportion to their size and buy nothing at 32 kHz.
-- No port buffers and no clock tree. The tree builder put three buf_1 (330 pW) on the two flip-flops, so the clock is removed while it runs and both flip-flops hang on the CLK wire. The flow reports a skew of 0.00 ns between them.
-- Hold repair aims 20 ps above zero. REFRESH into the first flip-flop has about 45 ps of hold slack at the fast corner before the derate, and a 50 ps margin made the flow add a 400 pW delay cell.
+- Synthesis keeps the Gray state code (no fsm pass) and may use only flip-flops without QN and cells of drive strength 1, because stronger cells leak in proportion to their size and buy nothing at 32 kHz. The nand2b and nor2b cells are left out as well. Synthesis had built HOLD from a nor2b_1 and an extra inverter (1504 pW in all), where one nor2_1 does.
+- No port buffers and no clock tree. The tree builder put three buf_1 (330 pW) on the two flip-flops, so the clock is removed while it runs and both flip-flops hang on the GCLK wire. The flow reports a skew of 0.00 ns between them.
+- Hold repair aims 20 ps above zero. A larger margin only adds delay cells of 400 pW each.
 - Empty sites take fill_1 and fill_2, which hold no devices. Decap cells break M1.b.
 
-The constraints (`flow/constraint.sdc`) time CLK at 30517.6 ns. REFRESH comes from a register on the same CLK, so its input delay runs from 0 to 3000 ns. RST_N is a false path, because after reset only one flip-flop changes on the first edge out of CLEAR, so a release too close to that edge can only add one period in CLEAR. SAMPLE and CLEAR carry 10 fF and 20 fF, and every input has 2 ns edges.
+The clock gate (`cells/clock_gate.spice`) stands outside the flow, between the CLK pin and the flip-flops. It is six thick-oxide devices, because it is awake whenever VDD is, and thin-oxide cells leak nanoamps at ff and 70 C. A gate of kit cells inside the flow would have taken the sequencer's Liberty sum to at least 1502 pW (a nor2_1 and an or2_1 added to the 1305 pW of the smallest counter and decode), over the 1.5 nW budget. Like the level shifters and switches, the gate is not drawn yet, and the whole-macro benches simulate its schematic. Its delay from CLK to GCLK is 1.1 to 3.1 ns, with edges of 0.8 to 2.2 ns into the two flip-flops and 5 fF of wire (a one-off run of the gate and two dfrbpq_1 at typical, ss 0 C, ff 70 C and ss 70 C, outside CI).
+
+The constraints (`flow/constraint.sdc`) time GCLK at 30517.6 ns and leave out the gate's delay, because every path that the flip-flops launch has microseconds of slack. REFRESH comes from a register on the same CLK, so its input delay runs from 0 to 3000 ns, and it reaches only HOLD. HOLD must settle before CLK falls and may change only after CLK rises, so it carries an output delay of 0 against the falling edge for setup and against the rising edge for hold. RST_N is a false path, because after reset only one flip-flop changes on the first edge out of CLEAR, so a release too close to that edge can only add one period in CLEAR. SAMPLE, CLEAR and HOLD carry 10 fF, 20 fF and 5 fF, and every input has 2 ns edges.
 
 Bench logic_flow reads the final design. It times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with OpenRCX parasitics and a 5% derate (early 0.95, late 1.05), and adds up the router's DRC markers, OpenROAD's antenna violations, slew, capacitance and fanout violations, and the markers of the kit's KLayout deck with its antenna rules on the final GDS. Density rules are left out of that run, because they are judged on the whole chip.
 
 | sequencer, bench logic_flow | value |
 |---|---|
-| cells | 2 dfrbpq_1, 2 inv_1, 3 nand2_1, 1 nor2_1, 10 fill |
-| core | 14.9 x 11.3 um, three rows, 82% used |
-| block with its TopMetal1 and TopMetal2 power rings | 50.6 x 50.6 um |
+| cells | 2 dfrbpq_1, 2 inv_1, 1 nand2_1, 2 nor2_1, 11 fill |
+| core | 14.4 x 11.3 um, three rows, 80% used |
+| block with its TopMetal1 and TopMetal2 power rings | 49.8 x 49.8 um |
 | violations (routing DRC, antenna, slew, capacitance, fanout, KLayout DRC) | 0 |
-| worst setup slack | 27517 ns, slow |
-| worst hold slack | 0.0308 ns, fast, REFRESH into the first flip-flop |
-| Liberty leakage at typical | 1.474 nW |
+| worst setup slack | 12258 ns, slow, REFRESH to HOLD against the falling edge |
+| worst hold slack | 0.162 ns, fast, one flip-flop into the other |
+| Liberty leakage at typical | 1.394 nW |
 
 ## Results
 
-All figures in this table come from one CI run of `make check` at commit 5aa18e9 (28 minutes on eight cores): `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN, every open row on the pending list, all four planted circuit and logic faults caught), on `signoff/sense_core.toml` (SIGNOFF PASS, the layout fault caught) and on `signoff/doubler.toml` (SIGNOFF OPEN, only the two out-of-reach diode rows open). "Extracted core" means that comparator, bias_mirror and cap_array were simulated from their extraction (the array merged) and the other blocks from their schematic with estimated wire loads; "schematic" means that the bench holds no drawn block; "layout" marks the drawn core's own rows and "extracted doubler" the doubler's; "routed" is the sequencer's final design from the flow; "RTL" is the sequencer's testbench in Icarus. Each model_trip figure is the Python model's trip point less the transistors' (extracted core). Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing, and their records and those of the doubler rows show them out of reach (section Open rows).
+The figures in this table come from one CI run of `make check` at commit 5aa18e9 (28 minutes on eight cores), except the rows whose run column names `signoff sim` (whole macro at typical and fast_hot, outside CI) or logic_flow (`python3 tools/logic_flow.py`, outside CI), which were run after the clock gate was added. The CI run is `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN, every open row on the pending list, all four planted circuit and logic faults caught), on `signoff/sense_core.toml` (SIGNOFF PASS, the layout fault caught) and on `signoff/doubler.toml` (SIGNOFF OPEN, only the two out-of-reach diode rows open). "Extracted core" means that comparator, bias_mirror and cap_array were simulated from their extraction (the array merged) and the other blocks from their schematic with estimated wire loads; "schematic" means that the bench holds no drawn block; "layout" marks the drawn core's own rows and "extracted doubler" the doubler's; "routed" is the sequencer's final design from the flow; "RTL" is the sequencer's testbench in Icarus. Each model_trip figure is the Python model's trip point less the transistors' (extracted core). Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing, and their records and those of the doubler rows show them out of reach (section Open rows).
 
 | row | bench | limit | typical | slow_cold | fast_hot | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|
@@ -173,8 +182,8 @@ All figures in this table come from one CI run of `make check` at commit 5aa18e9
 | function_corners | ramp | at least 1 cycle | 4 | 4 | 3 | extracted core | CI 5aa18e9 | met |
 | harvest_cycles | harvest | at least 3 cycles in 20 periods | 39 | 38 | 39 | extracted core | CI 5aa18e9 | met |
 | startup | startup | at most 1000 us | 292 | 316 | 284 | extracted core | CI 5aa18e9 | met |
-| quiescent_power | quiescent | at most 8 nW | 6.96 |  |  | extracted core | CI 5aa18e9 | met |
-| quiescent_power_stretch | quiescent | at most 5 nW (stretch) | 6.96 |  |  | extracted core | CI 5aa18e9 | missed (stretch), out of reach |
+| quiescent_power | quiescent | at most 8 nW, CLK stopped or running | 6.88 |  |  | extracted core | signoff sim | met |
+| quiescent_power_stretch | quiescent | at most 5 nW (stretch), CLK stopped or running | 6.88 |  |  | extracted core | signoff sim | missed (stretch), out of reach |
 | offset_before_trim | trim_mc | 3 sigma in mV at VMEMS, reported (stretch) | -109 to 175 |  |  | extracted core | CI 5aa18e9 | reported |
 | trip_mismatch | trim_mc | within 40 mV on 20 samples | -9.58 to 14 |  |  | extracted core | CI 5aa18e9 | met |
 | trip_corners | trip | within 120 mV | -11.2 | -9.68 | 53.8 | extracted core | CI 5aa18e9 | met |
@@ -185,19 +194,19 @@ All figures in this table come from one CI run of `make check` at commit 5aa18e9
 | logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | CI 5aa18e9 | met |
 | logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | CI 5aa18e9 | met |
 | logic_route | logic_flow | 0 violations | 0 |  |  | routed | CI 5aa18e9 | met |
-| logic_setup | logic_flow | at least 0 ns, slow and fast, 5% derate | 27517 |  |  | routed | CI 5aa18e9 | met |
-| logic_hold | logic_flow | at least 0 ns, slow and fast, 5% derate | 0.0308 |  |  | routed | CI 5aa18e9 | met |
+| logic_setup | logic_flow | at least 0 ns, slow and fast, 5% derate | 12258 |  |  | routed | logic_flow | met |
+| logic_hold | logic_flow | at least 0 ns, slow and fast, 5% derate | 0.162 |  |  | routed | logic_flow | met |
 | doubler_reverse | doubler_dc | at most 30 pA |  | 0.0356 | 194 | schematic | CI 5aa18e9 | missed, out of reach |
 | doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 390 | 240 | schematic | CI 5aa18e9 | missed, out of reach |
 | doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 181 | schematic | CI 5aa18e9 | met |
 | hold_step | divider | at most 1 mV | 0.177 | 0.222 | 0.442 | extracted core | CI 5aa18e9 | met |
 | injection | injection | at most 1 pA | 0.00741 |  | 0.563 | extracted core | CI 5aa18e9 | met |
 | forward_bias | injection | at most 200 mV |  |  | 111 | extracted core | CI 5aa18e9 | met |
-| clear_forward_bias | quiescent | at most 200 mV at 27 and 70 C | 177 |  | 110 | extracted core | CI 5aa18e9 | met |
+| clear_forward_bias | clear_edge | at most 200 mV at 27 and 70 C | 178 |  | 110 | extracted core | signoff sim | met |
 | hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 25.7 to 27.1 |  |  | extracted core | CI 5aa18e9 | met |
 | switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | schematic | CI 5aa18e9 | met |
 | shifter_static | lshift | at most 30 pA | 0.019 to 0.0349 | 0.00681 to 0.0108 | 0.526 to 1.04 | schematic | CI 5aa18e9 | met |
-| logic_leakage | logic_flow | at most 1.5 nW (Liberty, typical) | 1.47 |  |  | routed | CI 5aa18e9 | met |
+| logic_leakage | logic_flow | at most 1.5 nW (Liberty, typical) | 1.39 |  |  | routed | logic_flow | met |
 | trim_lsb | array (sense_core) | 22.5 to 27.5 mV | 25.3 | 25.3 | 25.4 | layout | CI 5aa18e9 | met |
 | tap_ratio | array (sense_core) | 0.22 to 0.30 | 0.262 | 0.261 | 0.263 | layout | CI 5aa18e9 | met |
 | tail_current | mirror (sense_core) | 1.8 to 2.2 nA | 2.01 | 2 | 2.19 | layout | CI 5aa18e9 | met |
@@ -210,7 +219,7 @@ All figures in this table come from one CI run of `make check` at commit 5aa18e9
 | collected_share | doubler_well (doubler) | at most 1 % of the D1 current | 0.0879 | 0.0376 | 0.455 | extracted doubler | CI 5aa18e9 | met |
 | wide_line_space | wide_space (doubler) | 0 violations | 0 |  |  | extracted doubler | CI 5aa18e9 | met |
 
-The quiescent figure is the worst of codes 7, 8 and 9 (6.96, 6.73 and 6.58 nW) with VMEMS and VSTORE both held at 3.0 V, averaged over one 100 ms period with one refresh in it, with the routed sequencer. Its Liberty leakage sums to 1.47 nW (bench logic_flow), but in transistors it idles at 1.31 nA (1.57 nW, `make seq`), so the simulation sits above the Liberty sum that the 1.5 nW budget is written against. The bias currents (IBIAS 0.5 nA, tail 2 nA, second stage 1 nA, cascode replica and output diode 0.25 nA each, hysteresis about 57 pA) take about 5.1 nW at 1.2 V.
+The quiescent figure is the worst of six runs, codes 7, 8 and 9 with CLK stopped outside the refresh windows and the same codes with CLK running at 32.768 kHz for the whole period. VMEMS and VSTORE are both held at 3.0 V, and each run is averaged over one 100 ms period with one refresh in it, with the routed sequencer and its clock gate. Bench quiescent gave 6.88, 6.65 and 6.50 nW with CLK stopped and 6.88, 6.65 and 6.50 nW with it running (`signoff sim` at typical, outside CI, sensing core extracted), so a running CLK costs nothing that the runs resolve. The sequencer's Liberty leakage sums to 1.39 nW (bench logic_flow), but in transistors it idles at 1.24 nA (1.49 nW, `make seq`), so the simulation sits above the Liberty sum that the 1.5 nW budget is written against. The bias currents (IBIAS 0.5 nA, tail 2 nA, second stage 1 nA, cascode replica and output diode 0.25 nA each, hysteresis about 57 pA) take about 5.1 nW at 1.2 V.
 
 The offset before trim spans -109 to +175 mV at VMEMS (3 sigma about the mean of 20 samples, mean +32.9 mV, sigma 47.4 mV), inside the trim range. The 20 samples chose codes 3 to 11 and trimmed to within 14.0 mV. The earlier CI run at 4af46bb gave -134 to +162 mV about a mean of +13.8 mV. Its samples were other dies, because the divider switches have since gained the late clear's devices, which draw their own mismatch.
 
@@ -246,7 +255,7 @@ These rows stay printed as missed, each with its best figure. The records in `do
 |---|---|---|---|---|
 | doubler_reverse | 128 pA at fast_hot (extracted doubler), 194 pA (schematic) | at most 30 pA | the diode-connected hv PMOS leaks about 9.7 pA per um of W at 3.3 V and 70 C, so 30 pA allows about 3 um | five diode sizes, "Doubler diode" records |
 | doubler_forward | 389 mV at slow_cold | at most 350 mV at 200 nA | 350 mV needs W/L of about 160 at L of 0.45 um or more, which leaks over 700 pA at fast_hot | the same five sizes |
-| quiescent_power_stretch | 6.96 nW at typical | at most 5 nW (stretch) | the fixed tail and bench currents, the sequencer and the VMEMS draw take about 4.95 nW before the second stage draws any current | "Bias currents against the quiescent stretch row", three bias cuts |
+| quiescent_power_stretch | 6.88 nW at typical | at most 5 nW (stretch) | the fixed tail and bench currents, the sequencer and the VMEMS draw take about 4.95 nW before the second stage draws any current | "Bias currents against the quiescent stretch row", three bias cuts |
 | input_noise | 458, 433 and 497 uV rms (.noise estimate) | at most 300 uV rms (stretch) | 300 uV needs an input pair about 4 um wide, which injects 8.1 pA into VDIV at fast_hot against the injection row's 1 pA | "Input pair against the noise stretch row", ten sizes |
 
 ## Python model
@@ -321,7 +330,7 @@ The holds were run once more at a fifth of their maximum step (10 us in place of
 | lshift, crossover peak (nA) | 279 | 767 | 392 | 690 | 277 |
 | hswitch, on resistance (MOhm) | 3.84 | 2.76 | 3.51 | 3.51 | 3.02 |
 
-The doubler misses its own rows at the ff crossings and at ss_passives_bcs, as it does at the corners (out of reach, section Open rows). The injection bench was rerun at all five crossings with the tail park and with holds from VDIV = 0 (`signoff sim benches/crossings.toml injection`, sensing core extracted), and its two rows of the table come from that run. Before the park the forward bias was 286 mV at ss and 70 C, with VDIV and VG grounded in CLEAR, against the 200 mV that the specification sets at 70 C. It is now 188 mV there. At 0 C (ff_cold, ss_passives_bcs) the specification sets no bound, and the injection there is below 0.01 pA. The forward bias at the CLEAR edge in the whole macro is not in this bench. Row clear_forward_bias of bench quiescent covers it, and `signoff sim benches/crossings.toml quiescent --corner ss_hot` gave 187 mV there. The divider's step and hold figures come from a run with 77 CBOT units, before the array was re-centred on its extraction.
+The doubler misses its own rows at the ff crossings and at ss_passives_bcs, as it does at the corners (out of reach, section Open rows). The injection bench was rerun at all five crossings with the tail park and with holds from VDIV = 0 (`signoff sim benches/crossings.toml injection`, sensing core extracted), and its two rows of the table come from that run. Before the park the forward bias was 286 mV at ss and 70 C, with VDIV and VG grounded in CLEAR, against the 200 mV that the specification sets at 70 C. It is now 188 mV there. At 0 C (ff_cold, ss_passives_bcs) the specification sets no bound, and the injection there is below 0.01 pA. The forward bias at the CLEAR edge in the whole macro is not in this bench. Row clear_forward_bias of bench clear_edge covers it, and `signoff sim benches/crossings.toml clear_edge --corner ss_hot` gave 187 mV there. The divider's step and hold figures come from a run with 77 CBOT units, before the array was re-centred on its extraction.
 
 The trip bench's 100 ms hold was rerun once outside CI with its maximum time step divided by five: the CI run's refresh_2v0 deck at slow_cold (sensing core extracted) drifted VDIV by +0.65 mV at a 50 us step and +0.23 mV at 10 us over the hold, referred to VMEMS, 0.42 mV apart. The divider bench does the same in every CI run (row hold_step).
 
@@ -361,7 +370,7 @@ The equations are integrated by SciPy's LSODA between the controller's events, w
 | delay | 145 us for both decisions | bench delay at typical, CI run in Results |
 | switch | 3.17 MOhm at VSG 3 V and VSD 0.1 V, threshold 1.17 V | on resistance from bench hswitch at typical (CI run in Results). The threshold reproduces the same bench's discharge of 1 nF from 3.0 V into 2.0 V, 196 mV/ms at typical (a run of hswitch outside CI, schematic). |
 | edge charge | 1.38 pC from VMEMS at each switch edge | bench lshift at typical (schematic, run outside CI), the larger of its two edges |
-| quiescent draw | 6.96 nW | bench quiescent at typical with the routed sequencer (run outside CI, sensing core extracted) |
+| quiescent draw | 6.88 nW | bench quiescent at typical, the worst of codes 7 to 9 with CLK stopped or running (`signoff sim`, outside CI, sensing core extracted) |
 
 These are the model's own defaults, used by `make harvest-sweep`. In CI the bench model runs the harvest bench's 20 periods once at each corner, after its fit. There the rising threshold, the divider ratio at the trimmed code, the hysteresis and the delay (the mean of both edges at 10 mV, to the switch gate) come from the block runs at that corner, and the other parameters keep the values above. Its figures at the three corners are in the table of section Python model (CI run at 5aa18e9).
 
@@ -372,7 +381,7 @@ Before any sweep the model has to reproduce the harvest bench: 20 periods at 56 
 | figure | transistors | model | bound |
 |---|---|---|---|
 | cycles | 39 | 40 | within 10 % (met, +2.6 %) |
-| VSTORE gain (mV) | 36.74 | 37.05 | within 20 % (met, +0.8 %) |
+| VSTORE gain (mV) | 36.74 | 37.05 | within 20 % (met, +0.9 %) |
 | charge into VSTORE (nC) | 8.41 | 8.42 | |
 | VMEMS peak (V) | 3.041 | 3.020 | |
 
@@ -384,24 +393,24 @@ The transistors close the switch about 20 mV higher than the model (3.041 V agai
 
 ### Net power against D
 
-`make harvest-sweep` runs one record for each D from 3.0 to 3.75 at 0.3 and 0.35 m/s^2, with the resonance and the drive at 52, 56 and 60.5 Hz (Q = 20 and the mass of 1 g at each). Each record lasts 10 s and is averaged over its last 9 s. VSTORE is held at 2.0 V, the harvest bench's precharge, so that every D sees the same store. VMEMS and P2 start 0.1 V below the set point. The figures below come from the model, from one run of `make harvest-sweep` with the defaults above (14 minutes of CPU time). All 36 records ran to the end, and none failed.
+`make harvest-sweep` runs one record for each D from 3.0 to 3.75 at 0.3 and 0.35 m/s^2, with the resonance and the drive at 52, 56 and 60.5 Hz (Q = 20 and the mass of 1 g at each). Each record lasts 10 s and is averaged over its last 9 s. VSTORE is held at 2.0 V, the harvest bench's precharge, so that every D sees the same store. VMEMS and P2 start 0.1 V below the set point. The figures below come from the model, from one run of `make harvest-sweep` with the defaults above (9 minutes of CPU time). All 36 records ran to the end, and none failed.
 
 | D | set point (V) | 52 Hz, 0.30 | 52 Hz, 0.35 | 56 Hz, 0.30 | 56 Hz, 0.35 | 60.5 Hz, 0.30 | 60.5 Hz, 0.35 |
 |---|---|---|---|---|---|---|---|
-| 3.00 | 2.40 | 31.8 | 32.1 | 34.5 | 34.7 | 4.0 | 37.8 |
-| 3.15 | 2.52 | 34.4 | 34.5 | 37.1 | 37.5 | 4.6 | 40.6 |
-| 3.30 | 2.64 | 36.7 | 36.8 | 39.6 | 40.0 | 5.4 | 43.3 |
-| 3.45 | 2.76 | 39.0 | 39.2 | 42.1 | 42.4 | 6.0 | 45.9 |
-| 3.60 | 2.88 | 41.4 | 41.7 | 44.6 | 45.0 | 6.5 | 48.6 |
-| 3.75 | 3.00 | 43.8 | 44.1 | 47.1 | 47.5 | 7.0 | 51.3 |
+| 3.00 | 2.40 | 31.9 | 32.2 | 34.6 | 34.8 | 4.1 | 37.8 |
+| 3.15 | 2.52 | 34.5 | 34.6 | 37.2 | 37.6 | 4.7 | 40.7 |
+| 3.30 | 2.64 | 36.8 | 36.9 | 39.6 | 40.0 | 5.4 | 43.4 |
+| 3.45 | 2.76 | 39.1 | 39.3 | 42.1 | 42.5 | 6.1 | 46.0 |
+| 3.60 | 2.88 | 41.5 | 41.7 | 44.7 | 45.0 | 6.6 | 48.7 |
+| 3.75 | 3.00 | 43.9 | 44.2 | 47.2 | 47.6 | 7.0 | 51.4 |
 
 Net power into VSTORE in nW, with drive in m/s^2.
 
 ![net harvested power against D, from the model](harvest_sweep.png)
 
-- Net power rises with D at every condition, by 36 to 38 % from D = 3.0 to 3.75 wherever the mass reaches the stops. The doubler's charge per period grows with the voltage it runs at, and the draw stays at 6.96 nW.
+- Net power rises with D at every condition, by 36 to 38 % from D = 3.0 to 3.75 wherever the mass reaches the stops. The doubler's charge per period grows with the voltage it runs at, and the draw stays at 6.88 nW.
 - While the mass runs from stop to stop the drive hardly matters (0.30 and 0.35 m/s^2 differ by at most 1 %). Power grows with frequency, because each period delivers about the same charge.
-- At 60.5 Hz and 0.30 m/s^2 the mass no longer reaches the stops. Its open-circuit amplitude is 41.5 um, and after the first second the model's stroke stays at about 41 um. The harvester then delivers only 11 to 14 nW, and 4.0 to 7.0 nW remain after the draw. This is the weakest corner of the band.
+- At 60.5 Hz and 0.30 m/s^2 the mass no longer reaches the stops. Its open-circuit amplitude is 41.5 um, and after the first second the model's stroke stays at about 41 um. The harvester then delivers only 11 to 14 nW, and 4.1 to 7.0 nW remain after the draw. This is the weakest corner of the band.
 
 ### Against the reference design
 
@@ -409,8 +418,8 @@ Holguin et al., "Analysis and Design of a Self-Powered VEH System Based on ULP C
 
 | figure | reference design | henmark-trip, model |
 |---|---|---|
-| output at 0.35 m/s^2 | 65.45 nW at 53.5 Hz | 51.1 nW delivered and 44.1 nW net at 52 Hz, 54.5 nW delivered and 47.5 nW net at 56 Hz (D = 3.75) |
-| controller draw | about 7 nW at 1 V | 6.96 nW at 1.2 V (bench quiescent at typical, sensing core extracted) |
+| output at 0.35 m/s^2 | 65.45 nW at 53.5 Hz | 51.1 nW delivered and 44.2 nW net at 52 Hz, 54.5 nW delivered and 47.6 nW net at 56 Hz (D = 3.75) |
+| controller draw | about 7 nW at 1 V | 6.88 nW at 1.2 V (bench quiescent at typical, sensing core extracted) |
 | best D | 3 to 3.75, highest preferred | rises to 3.75 at every condition of the sweep |
 
 The model's figures come from the sweep above. Its harvester (mass, damping, gap, stops and area) was set before the first harvest run and was not fitted to the reference's figure, and its store is held at 2.0 V behind a switch of 3.17 MOhm. We have not traced the remaining 15 to 20 % between the delivered power and the reference's output to any one of these differences.

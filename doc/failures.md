@@ -178,3 +178,15 @@ With the extracted doubler in the whole macro, the harvest bench at typical lost
 ## Hysteresis bench without an operating point on the planted fault
 
 After the late clear was added, the CI run of the planted fault hysteresis_switches_swapped gave -0.03 mV of hysteresis at slow_cold and fast_hot, but at typical the bench found no operating point (gmin and source stepping gave up, then "timestep too small"), so the run gave no value and the fault counted as not caught. The unfaulted bench ran at all three corners. The bench now starts LATE_CLEAR at VDD, the state that CLEAR high and a grounded VTOP hold at t = 0. On the faulty comparator it then gives -0.004 mV at typical, and the unfaulted bench gives the same 26.5, 25.2 and 29.7 mV as before (`signoff sim`, sensing core extracted).
+
+## Quiescent power over its limit with CLK running
+
+The port table lets CLK run all the time, but every bench stopped it outside the refresh windows. With CLK running at 32.768 kHz through the whole 100 ms period (bench quiescent, `signoff sim` at typical, sensing core extracted) the macro drew 8.87, 8.64 and 8.49 nW at codes 7, 8 and 9, against 6.96, 6.73 and 6.58 nW with CLK stopped. Both dfrbpq_1 flip-flops of the sequencer hung on the CLK wire, so their internal clock inverters switched on every edge while the sequencer waited in IDLE.
+
+The flip-flops now take their clock from a clock gate outside the flow, a NOR of CLK and HOLD and a driver in six thick-oxide devices. The sequencer raises HOLD in IDLE while REFRESH is low, which holds GCLK high. It has become a counter that moves on at every edge it gets, and REFRESH reaches only HOLD. The same bench gives 6.88, 6.65 and 6.50 nW with CLK running and 6.88, 6.65 and 6.50 nW with it stopped, and the sequencer's Liberty sum fell from 1.47 to 1.39 nW.
+
+- A gate of kit cells inside the flow would have put the sequencer's Liberty sum at 1502 pW or more, over its 1.5 nW budget, so the gate is a cell of its own.
+- Synthesis first built HOLD from a nor2b_1 and one more inverter (1504 pW). The nand2b and nor2b cells are now left out, and one nor2_1 makes HOLD.
+- The first constraints gave the gate's delay as a source latency of 1 to 3.5 ns. STA counted the spread as skew between the two flip-flops, repair added 30 hold buffers and detailed placement failed. The constraints now leave the delay out, because every path that the flip-flops launch has microseconds of slack.
+- With the gate in place the quiescent bench found no operating point (gmin and source stepping gave up with the gate tap floating). It now starts from VDIV and VG at 0 V, the reset state.
+- With CLK running the bench takes about 134 time points a period at its own tolerances. A chgtol of 1e-10, or a reltol of 1e-4 with a chgtol of 1e-11, cut that to about 50, but the flip-flops then skipped or repeated states at their edges, on the old sequencer and on the new one, so the bench keeps its tolerances and takes KLU, which saves about 40 % a time point. The three running codes take 15 to 20 minutes each, so the bench became a command that runs all six cases side by side (`python3 -m benches.quiescent`), and the CLEAR-edge forward bias moved to a deck of its own (clear_edge), so that the long runs happen at typical alone.
