@@ -33,3 +33,9 @@ ctrip trip 0 1p
 * doubler pin pads
 cp1 p1 0 2p
 cp2 p2 0 2p
+
+* OPERATING POINT
+* Reset holds the sequencer in CLEAR with CLK low at t = 0, so HOLD and GCLK are low. Without these node sets
+* gmin and source stepping gave up at typical and slow_cold in the ramp bench, with the clock gate's loop through
+* the flip-flops.
+.nodeset v(xdut.hold)=0 v(xdut.gclk)=0
