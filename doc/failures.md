@@ -190,3 +190,7 @@ The flip-flops now take their clock from a clock gate outside the flow, a NOR of
 - The first constraints gave the gate's delay as a source latency of 1 to 3.5 ns. STA counted the spread as skew between the two flip-flops, repair added 30 hold buffers and detailed placement failed. The constraints now leave the delay out, because every path that the flip-flops launch has microseconds of slack.
 - With the gate in place the quiescent bench found no operating point (gmin and source stepping gave up with the gate tap floating). It now starts from VDIV and VG at 0 V, the reset state.
 - With CLK running the bench takes about 134 time points a period at its own tolerances. A chgtol of 1e-10, or a reltol of 1e-4 with a chgtol of 1e-11, cut that to about 50, but the flip-flops then skipped or repeated states at their edges, on the old sequencer and on the new one, so the bench keeps its tolerances and takes KLU, which saves about 40 % a time point. The three running codes take 15 to 20 minutes each, so the bench became a command that runs all six cases side by side (`python3 -m benches.quiescent`), and the CLEAR-edge forward bias moved to a deck of its own (clear_edge), so that the long runs happen at typical alone.
+
+## Whole-macro operating point with the clock gate
+
+Once the clock gate was in, the ramp bench found no operating point at typical and slow_cold. Gmin and source stepping gave up at the VDIV well's junction, and at slow_cold the transient operating point that ngspice fell back on left VMEMS at 0.8 V, so the ramp counted no cycle. An initial condition of 0 V on VDIV and VG fixed typical but not slow_cold. The gate closes a loop from the flip-flops' state through HOLD back to their clock. Reset holds the sequencer in CLEAR with CLK low at t = 0, so the harness now gives HOLD and GCLK node sets of 0 V, and the ramp converges by gmin stepping at all three corners with 4, 4 and 3 cycles (`signoff sim`, sensing core extracted).
