@@ -49,6 +49,8 @@ The first level shifter was a latch current-starved from switched bias banks. It
 | RST_N | in | 1.2 V CMOS | asynchronous reset, active low |
 | TRIP | out | 1.2 V CMOS | comparator decision, for production trim and status |
 
+Off chip, C1 (1 nF) runs from VMEMS to VSS, the transducer from VMEMS to P1, and C2 (1 nF) from P1 to P2.
+
 The P1 and P2 ranges are those printed by the harvest bench at the three corners (CI run, sensing core extracted), rounded outwards. P2 rises one diode drop above VMEMS while the doubler delivers charge. P2 and the n-well of the doubler's ground diode go up to 0.4 V below the substrate in every series phase, so that diode is drawn inside its own substrate tie ring and an n-well collector ring (see Doubler layout).
 
 CLK and REFRESH must follow two rules, and CLK may be stopped at any other time:
@@ -231,7 +233,7 @@ The comparator's transfer below comes from the same run of `make plots` (bench p
 
 ![TRIP against VDIV swept up and down at three corners](hysteresis.png)
 
-The delays below come from the same run (bench plot_delay, the delay bench's triangle and steps repeated for overdrives of 2 to 50 mV, at the three corners, sensing core extracted), and at 10 mV the slower edge gives the delay row's figures.
+The delays below come from the same run (bench plot_delay, the delay bench's triangle and steps repeated for overdrives of 2 to 50 mV, at the three corners, sensing core extracted), and at 10 mV the slower edge gives the delay row's figures. VDIV is stepped from 20 mV inside the threshold to 10 mV past it, the threshold read on a 2 mV/ms triangle. After a 100 mV step the rising decision at fast_hot fails 200 us. From 90 mV inside the threshold it took 233.8 us from the step (a one-off run of bench delay with that step, outside CI, sensing core extracted).
 
 ![delay to HGATE against overdrive, both edges, three corners](delay.png)
 
@@ -303,7 +305,9 @@ Parameters and results of bench model (CI run at 5aa18e9, sensing core extracted
 | model_trip, model less transistors (mV) | 0.52 | 0.38 | 2.39 |
 | harvest record: cycles in 20 periods | 40 | 41 | 40 |
 | harvest record: VSTORE gain (mV) | 37.3 | 37.6 | 37.0 |
-| harvest record: net power (nW) | 40.6 | 40.7 | 40.6 |
+| harvest record: delivered power less the typical draw (nW) | 40.6 | 40.7 | 40.6 |
+
+The model deducts the typical draw at every corner. At fast_hot the macro's draw is far higher and exceeds what the harvester delivers, so no net power is given there. A one-off run of the quiescent bench's circuit at fast_hot gave 72.8 nW at code 8 with CLK stopped (outside CI, sensing core extracted).
 
 The holds were run once more at a fifth of their maximum step (10 us in place of 50 us, `signoff sim` of bench model outside CI, extracted core). The droop at typical read +3.3 and +3.7 mV/s in place of +2.9 and +4.0 mV/s, and model_trip moved from 0.41 to 0.43 mV at typical and from 0.38 to 0.88 mV at slow_cold (both before the late clear). The droop at fast_hot raises the trip point by about 20 mV over the 57 ms between the sample and the decision, so a model without it would miss model_trip there. The delays at 10 mV are counted from the static threshold, and the slower edge lies 25 to 34 us above the delay row's figures (145, 139 and 162 us). The delay bench counts its 10 mV from a threshold found on its own 2 mV/ms triangle, which already lies about 2 mV past the static one, so it sees a larger overdrive than the model's 10 mV. We have not reconciled the rest of the difference, which lies between the two set-ups (the delay bench steps 8 ms after its CLEAR, bench model 6 ms after). The noise is the pair's .noise at its balance, and no transient noise run stands behind it.
 
