@@ -1,12 +1,11 @@
 import math
 import os
 import re
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from trim.production import run_ngspice
+from trim.production import copy_spiceinit, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = (7, 8, 9)  # around the nominal die's code
@@ -114,7 +113,7 @@ def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", directory)
+    copy_spiceinit(directory)
     cases = [(code, clock) for clock in CLOCKS for code in CODES]
 
     # A running case takes 15 to 20 minutes, so all six cases run side by side, one ngspice thread each.

@@ -1,10 +1,8 @@
-import os
-import shutil
 import sys
 from pathlib import Path
 
 from model.records import read_table
-from trim.production import run_ngspice
+from trim.production import copy_spiceinit, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 OPTIONS = "method=gear reltol=1e-5 gmin=1e-15 abstol=1e-15"
@@ -136,7 +134,7 @@ class Blocks:
         self.header = header
         self.netlist = Path(netlist).resolve()
         self.directory.mkdir(parents=True, exist_ok=True)
-        shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", self.directory)
+        copy_spiceinit(self.directory)
 
     def transient(self, name, circuit, vectors, stop, max_step, grid):
         """Run one transient of a block and return its record, resampled on a fixed grid."""

@@ -39,6 +39,11 @@ class OperatingPointFailure(TimestepFailure):
     pass
 
 
+def copy_spiceinit(directory):
+    """The kit's .spiceinit beside the decks of a folder, which ngspice needs to load the kit's models."""
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", directory)
+
+
 def run_ngspice(deck, log):
     """Run a deck in its own folder, its output into log; return the exit code and the log's text."""
     with open(log, "w") as output:
@@ -69,7 +74,7 @@ class Bench:
         self.header = header
         self.netlist = Path(netlist).resolve()
         self.directory.mkdir(parents=True, exist_ok=True)
-        shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", self.directory)
+        copy_spiceinit(self.directory)
 
     def ramp(self, name, code, v_refresh, t_hold, v_peak, v_end=None):
         """Run one ramp of VMEMS at a trim code and return its record."""
