@@ -36,7 +36,7 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
      - The sequencer's leakage budget was below the Liberty sum of its own cells, and the stock flow adds port buffers and decap fill.
      - blocks quiescent_power
      - Two flip-flops without QN, drive strength 1 only, no port buffers, no clock tree buffers, fill cells only.
-     - Row ``logic_leakage`` (at most 1.5 nW) of bench ``logic_flow``: 1.394 nW, the typical-corner Liberty sum of the routed cells (two dfrbpq_1, two inv_1, one nand2_1, two nor2_1, eleven fill cells at zero), from the CI run at 090d497 on the stock OpenROAD flow's result. The tree builder put three buf_1 (330 pW) on the two flip-flops, so the flow runs without a clock tree. The whole-macro benches simulate the routed netlist with its fill cells.
+     - Row ``logic_leakage`` (at most 1.5 nW) of bench ``logic_flow``: 1.394 nW, the typical-corner Liberty sum of the routed cells (two dfrbpq_1, two inv_1, one nand2_1, two nor2_1, eleven fill cells at zero), from the CI run at 099d829 on the stock OpenROAD flow's result. The tree builder put three buf_1 (330 pW) on the two flip-flops, so the flow runs without a clock tree. The whole-macro benches simulate the routed netlist with its fill cells.
    * - R6
      - With VMEMS held at the trimmed set point the comparator state depended on the residue's sign, and a closed switch charging a lower VSTORE costs 10 nW.
      - risks quiescent_power
@@ -111,7 +111,7 @@ The architecture (henmark-trip architecture) was reviewed before any circuit exi
      - The late clear (XR and XG on LATE_CLEAR, CLEAR with VTOP below 0.46 to 0.50 V) was worked through at ss, 1.08 V, 70 C and at fast_hot before it was run. At power-up VTOP can have leaked up to VMEMS through the series switch while VDIV leaked to ground. The power-up CLEAR then empties VTOP with XR still waiting, and VDIV is driven far below ground (the startup bench stopped at -0.25 V and falling). At slow_cold the parked common source sits 237 mV above the grounded VDIV through the whole of CLEAR, edge or not.
      - blocks the startup row at power-up, none at 0 C
      - LATE_CLEAR also follows CLEAR at once while RST_N is low, so reset clears as before. The slow_cold level is not bounded, because the specification bounds the forward bias at 70 C and that level at 0 C injects about a thousand times less than 200 mV does at 70 C. The row is held at typical and fast_hot.
-     - Row ``clear_forward_bias`` (at most 200 mV over the CLEAR edge of a refresh at VMEMS = 3.0 V, worst of codes 7 to 9) of bench ``clear_edge``: 178 mV at typical, 110 mV at fast_hot, 187 mV at the ss_hot crossing and 237 mV at slow_cold, against 260, 193, 274 and 323 mV before (``signoff sim``, sensing core extracted, the typical and fast_hot figures confirmed by the CI run at 090d497). Row ``startup``: 291.5 us at typical. Bench ``divider``: reset to 0.049 uV by the end of CLEAR at slow_cold.
+     - Row ``clear_forward_bias`` (at most 200 mV over the CLEAR edge of a refresh at VMEMS = 3.0 V, worst of codes 7 to 9) of bench ``clear_edge``: 178 mV at typical, 110 mV at fast_hot, 187 mV at the ss_hot crossing and 237 mV at slow_cold, against 260, 193, 274 and 323 mV before (``signoff sim``, sensing core extracted, the typical and fast_hot figures confirmed by the CI run at 099d829). Row ``startup``: 291.5 us at typical. Bench ``divider``: reset to 0.049 uV by the end of CLEAR at slow_cold.
    * - C-1
      - CLK running all the time, as the port table allows, clocks both flip-flops through IDLE: 8.87 nW at typical.
      - blocks quiescent_power

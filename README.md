@@ -24,52 +24,52 @@ The drawn comparator (input pair mirror-symmetric at the left, each device in it
 
 ## Results
 
-All figures come from one CI run of `make check` at commit 090d497, that is `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN), `signoff/sense_core.toml` (SIGNOFF PASS) and `signoff/doubler.toml` (SIGNOFF OPEN). The datasheet's Results section explains the netlist column. Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
+All figures come from one CI run of `make check` at commit 099d829, that is `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN), `signoff/sense_core.toml` (SIGNOFF PASS) and `signoff/doubler.toml` (SIGNOFF OPEN). The datasheet's Results section explains the netlist column. Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing.
 
 | row | bench | limit | typical | slow_cold | fast_hot | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | ramp | at least 1 cycle | 4 |  |  | extracted core | CI 090d497 | met |
-| function_corners | ramp | at least 1 cycle | 4 | 4 | 3 | extracted core | CI 090d497 | met |
-| harvest_cycles | harvest | at least 3 cycles in 20 periods | 39 | 38 | 39 | extracted core | CI 090d497 | met |
-| startup | startup | at most 1000 us | 292 | 316 | 284 | extracted core | CI 090d497 | met |
-| quiescent_power | quiescent | at most 8 nW, CLK stopped or running | 6.88 |  |  | extracted core | CI 090d497 | met |
-| quiescent_power_stretch | quiescent | at most 5 nW (stretch), CLK stopped or running | 6.88 |  |  | extracted core | CI 090d497 | missed (stretch), out of reach |
-| offset_before_trim | trim_mc | 3 sigma in mV at VMEMS, reported (stretch) | -109 to 175 |  |  | extracted core | CI 090d497 | reported |
-| trip_mismatch | trim_mc | within 40 mV on 20 samples | -9.58 to 14 |  |  | extracted core | CI 090d497 | met |
-| trip_corners | trip | within 120 mV | -11.2 | -9.68 | 53.8 | extracted core | CI 090d497 | met |
-| hysteresis | hysteresis | 20 to 60 mV | 26.5 | 25.2 | 29.7 | extracted core | CI 090d497 | met |
-| delay | delay | at most 200 us | 145 | 139 | 162 | extracted core | CI 090d497 | met |
-| input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 458 | 433 | 497 | extracted core | CI 090d497 | missed (stretch), out of reach |
-| model_trip | model | within 15 mV | 0.518 | 0.385 | 2.39 | model against extracted core | CI 090d497 | met |
-| logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | CI 090d497 | met |
-| logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | CI 090d497 | met |
-| logic_route | logic_flow | 0 violations | 0 |  |  | routed | CI 090d497 | met |
-| logic_setup | logic_flow | at least 0 ns, slow and fast, 5% derate | 12258 |  |  | routed | CI 090d497 | met |
-| logic_hold | logic_flow | at least 0 ns, slow and fast, 5% derate | 0.162 |  |  | routed | CI 090d497 | met |
-| doubler_reverse | doubler_dc | at most 30 pA |  | 0.0356 | 194 | schematic | CI 090d497 | missed, out of reach |
-| doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 390 | 240 | schematic | CI 090d497 | missed, out of reach |
-| doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 181 | schematic | CI 090d497 | met |
-| hold_step | divider | at most 1 mV | 0.177 | 0.222 | 0.442 | extracted core | CI 090d497 | met |
-| injection | injection | at most 1 pA | 0.00741 |  | 0.563 | extracted core | CI 090d497 | met |
-| forward_bias | injection | at most 200 mV |  |  | 111 | extracted core | CI 090d497 | met |
-| clear_forward_bias | clear_edge | at most 200 mV at 27 and 70 C | 178 |  | 110 | extracted core | CI 090d497 | met |
-| hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 25.7 to 27.1 |  |  | extracted core | CI 090d497 | met |
-| switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | schematic | CI 090d497 | met |
-| shifter_static | lshift | at most 30 pA | 0.019 to 0.0349 | 0.00681 to 0.0108 | 0.526 to 1.04 | schematic | CI 090d497 | met |
-| logic_leakage | logic_flow | at most 1.5 nW (Liberty, typical) | 1.39 |  |  | routed | CI 090d497 | met |
-| trim_lsb | array (sense_core) | 22.5 to 27.5 mV | 25.3 | 25.3 | 25.4 | layout | CI 090d497 | met |
-| tap_ratio | array (sense_core) | 0.22 to 0.30 | 0.262 | 0.261 | 0.263 | layout | CI 090d497 | met |
-| tail_current | mirror (sense_core) | 1.8 to 2.2 nA | 2.01 | 2 | 2.19 | layout | CI 090d497 | met |
-| comparator_hysteresis | comparator_alone (sense_core) | 20 to 60 mV | 31.6 | 29.4 | 35.6 | layout | CI 090d497 | met |
-| tie_distance | lub (sense_core) | at most 20 um | 12 |  |  | layout | CI 090d497 | met |
-| wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | CI 090d497 | met |
-| doubler_reverse | doubler_dc (doubler) | at most 30 pA |  | 0.038 | 128 | extracted doubler | CI 090d497 | missed, out of reach |
-| doubler_forward | doubler_dc (doubler) | at most 350 mV at 200 nA |  | 389 | 238 | extracted doubler | CI 090d497 | missed, out of reach |
-| doubler_gain | doubler_pump (doubler) | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 180 | extracted doubler | CI 090d497 | met |
-| collected_share | doubler_well (doubler) | at most 1 % of the D1 current | 0.0879 | 0.0376 | 0.455 | extracted doubler | CI 090d497 | met |
-| wide_line_space | wide_space (doubler) | 0 violations | 0 |  |  | extracted doubler | CI 090d497 | met |
+| function_typical | ramp | at least 1 cycle | 4 |  |  | extracted core | CI 099d829 | met |
+| function_corners | ramp | at least 1 cycle | 4 | 4 | 3 | extracted core | CI 099d829 | met |
+| harvest_cycles | harvest | at least 3 cycles in 20 periods | 39 | 38 | 39 | extracted core | CI 099d829 | met |
+| startup | startup | at most 1000 us | 292 | 316 | 284 | extracted core | CI 099d829 | met |
+| quiescent_power | quiescent | at most 8 nW, CLK stopped or running | 6.88 |  |  | extracted core | CI 099d829 | met |
+| quiescent_power_stretch | quiescent | at most 5 nW (stretch), CLK stopped or running | 6.88 |  |  | extracted core | CI 099d829 | missed (stretch), out of reach |
+| offset_before_trim | trim_mc | 3 sigma in mV at VMEMS, reported (stretch) | -109 to 175 |  |  | extracted core | CI 099d829 | reported |
+| trip_mismatch | trim_mc | within 40 mV on 20 samples | -9.58 to 14 |  |  | extracted core | CI 099d829 | met |
+| trip_corners | trip | within 120 mV | -11.2 | -9.68 | 53.8 | extracted core | CI 099d829 | met |
+| hysteresis | hysteresis | 20 to 60 mV | 26.5 | 25.2 | 29.7 | extracted core | CI 099d829 | met |
+| delay | delay | at most 200 us | 145 | 139 | 162 | extracted core | CI 099d829 | met |
+| input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 458 | 433 | 497 | extracted core | CI 099d829 | missed (stretch), out of reach |
+| model_trip | model | within 15 mV | 0.518 | 0.385 | 2.39 | model against extracted core | CI 099d829 | met |
+| logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | CI 099d829 | met |
+| logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | CI 099d829 | met |
+| logic_route | logic_flow | 0 violations | 0 |  |  | routed | CI 099d829 | met |
+| logic_setup | logic_flow | at least 0 ns, slow and fast, 5% derate | 12258 |  |  | routed | CI 099d829 | met |
+| logic_hold | logic_flow | at least 0 ns, slow and fast, 5% derate | 0.162 |  |  | routed | CI 099d829 | met |
+| doubler_reverse | doubler_dc | at most 30 pA |  | 0.0356 | 194 | schematic | CI 099d829 | missed, out of reach |
+| doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 390 | 240 | schematic | CI 099d829 | missed, out of reach |
+| doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 181 | schematic | CI 099d829 | met |
+| hold_step | divider | at most 1 mV | 0.177 | 0.222 | 0.442 | extracted core | CI 099d829 | met |
+| injection | injection | at most 1 pA | 0.00741 |  | 0.563 | extracted core | CI 099d829 | met |
+| forward_bias | injection | at most 200 mV |  |  | 111 | extracted core | CI 099d829 | met |
+| clear_forward_bias | clear_edge | at most 200 mV at 27 and 70 C | 178 |  | 110 | extracted core | CI 099d829 | met |
+| hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 25.7 to 27.1 |  |  | extracted core | CI 099d829 | met |
+| switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | schematic | CI 099d829 | met |
+| shifter_static | lshift | at most 30 pA | 0.019 to 0.0349 | 0.00681 to 0.0108 | 0.526 to 1.04 | schematic | CI 099d829 | met |
+| logic_leakage | logic_flow | at most 1.5 nW (Liberty, typical) | 1.39 |  |  | routed | CI 099d829 | met |
+| trim_lsb | array (sense_core) | 22.5 to 27.5 mV | 25.3 | 25.3 | 25.4 | layout | CI 099d829 | met |
+| tap_ratio | array (sense_core) | 0.22 to 0.30 | 0.262 | 0.261 | 0.263 | layout | CI 099d829 | met |
+| tail_current | mirror (sense_core) | 1.8 to 2.2 nA | 2.01 | 2 | 2.19 | layout | CI 099d829 | met |
+| comparator_hysteresis | comparator_alone (sense_core) | 20 to 60 mV | 31.6 | 29.4 | 35.6 | layout | CI 099d829 | met |
+| tie_distance | lub (sense_core) | at most 20 um | 12 |  |  | layout | CI 099d829 | met |
+| wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | CI 099d829 | met |
+| doubler_reverse | doubler_dc (doubler) | at most 30 pA |  | 0.038 | 128 | extracted doubler | CI 099d829 | missed, out of reach |
+| doubler_forward | doubler_dc (doubler) | at most 350 mV at 200 nA |  | 389 | 238 | extracted doubler | CI 099d829 | missed, out of reach |
+| doubler_gain | doubler_pump (doubler) | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 180 | extracted doubler | CI 099d829 | met |
+| collected_share | doubler_well (doubler) | at most 1 % of the D1 current | 0.0879 | 0.0376 | 0.455 | extracted doubler | CI 099d829 | met |
+| wide_line_space | wide_space (doubler) | 0 violations | 0 |  |  | extracted doubler | CI 099d829 | met |
 
-The rows from doubler_reverse down to logic_leakage are the project's own, from the design review, the next six belong to the drawn core, and the last five to the drawn doubler. The planted faults (reset into IDLE, a short harvest switch, the hysteresis switches on the opposite decision, the trim array's TB2 and TB3 pins swapped in the top cell, and the two input wells merged in the layout) are all caught. That CI run took 1843 s (31 minutes) on eight cores, just over the 30 minutes that CI aims at, and the quiescent bench's runs with CLK running took 19 of them. `signoff/pending` lists the rows still open, each with its best figure and the records that show it out of reach.
+The rows from doubler_reverse down to logic_leakage are the project's own, from the design review, the next six belong to the drawn core, and the last five to the drawn doubler. The planted faults (reset into IDLE, a short harvest switch, the hysteresis switches on the opposite decision, the trim array's TB2 and TB3 pins swapped in the top cell, and the two input wells merged in the layout) are all caught. That CI run took 1730 s (29 minutes) on eight cores, of which the quiescent bench took about 18 for its runs with CLK running. `signoff/pending` lists the rows still open, each with its best figure and the records that show it out of reach.
 
 ## Tools
 

@@ -91,7 +91,7 @@ Each die is trimmed once, at test, at 27 C with VDD at 1.2 V, VREF at 0.8 V and 
 |---|---|---|
 | step at VMEMS | 25.3 mV a code (22.5 to 27.5 mV allowed) | bench array, sensing core layout, CI run |
 | shift of the trip point from code 8 | -200 to +175 mV | codes 0 to 15 at 25 mV a step |
-| offset before trim | -109 to +175 mV, 3 sigma | bench trim_mc, 20 mismatch samples, extracted core, CI run at 090d497 |
+| offset before trim | -109 to +175 mV, 3 sigma | bench trim_mc, 20 mismatch samples, extracted core, CI run at 099d829 |
 | trip point after trim | within 14.0 mV of 3.0 V, codes 3 to 11 | bench trim_mc, same run |
 | dies trimmed to within 40 mV | 0.999994 | `python3 -m model.trim_yield` on the spread above |
 
@@ -142,7 +142,7 @@ We budget the collected current as the whole junction current of the D1 well, as
 | collected_share | doubler_well | at most 1 % | 0.088 | 0.038 | 0.455 | met |
 | wide_line_space | wide_space | 0 violations | 0 |  |  | met |
 
-The figures come from `signoff run signoff/doubler.toml` (SIGNOFF OPEN, DRC clean, LVS match, extracted doubler), run outside CI when the layout was added. The CI run at 090d497 gave the same figures to the digits of the Results table. At fast_hot the D1 well carries 51.7 nA against 11.4 uA in D1. The collector ring and the D3 well leak 1.55 pA from VMEMS at 3.3 V at fast_hot and 0.009 pA at typical.
+The figures come from `signoff run signoff/doubler.toml` (SIGNOFF OPEN, DRC clean, LVS match, extracted doubler), run outside CI when the layout was added. The CI run at 099d829 gave the same figures to the digits of the Results table. At fast_hot the D1 well carries 51.7 nA against 11.4 uA in D1. The collector ring and the D3 well leak 1.55 pA from VMEMS at 3.3 V at fast_hot and 0.009 pA at typical.
 
 - The folded diodes have less drain junction than the schematic's single finger, so the extracted doubler leaks 127.9 pA at fast_hot against 193.9 pA in the schematic. Both stay far over 30 pA, and the two diode rows stay open as in the whole macro (section Open rows).
 - The cell holds no N+ outside a well, so the LU.b script is not run on it.
@@ -176,52 +176,52 @@ Bench logic_flow reads the final design. It times it at the slow (1.08 V, 125 C)
 
 ## Results
 
-All figures in this table come from one CI run of `make check` at commit 090d497 (31 minutes on eight cores): `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN, every open row on the pending list, all four planted circuit and logic faults caught), on `signoff/sense_core.toml` (SIGNOFF PASS, the layout fault caught) and on `signoff/doubler.toml` (SIGNOFF OPEN, only the two out-of-reach diode rows open). "Extracted core" means that comparator, bias_mirror and cap_array were simulated from their extraction (the array merged) and the other blocks from their schematic with estimated wire loads; "schematic" means that the bench holds no drawn block; "layout" marks the drawn core's own rows and "extracted doubler" the doubler's; "routed" is the sequencer's final design from the flow; "RTL" is the sequencer's testbench in Icarus. Each model_trip figure is the Python model's trip point less the transistors' (extracted core). Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing, and their records and those of the doubler rows show them out of reach (section Open rows).
+All figures in this table come from one CI run of `make check` at commit 099d829 (29 minutes on eight cores): `signoff run` on `signoff/henmark_trip.toml` (SIGNOFF OPEN, every open row on the pending list, all four planted circuit and logic faults caught), on `signoff/sense_core.toml` (SIGNOFF PASS, the layout fault caught) and on `signoff/doubler.toml` (SIGNOFF OPEN, only the two out-of-reach diode rows open). "Extracted core" means that comparator, bias_mirror and cap_array were simulated from their extraction (the array merged) and the other blocks from their schematic with estimated wire loads; "schematic" means that the bench holds no drawn block; "layout" marks the drawn core's own rows and "extracted doubler" the doubler's; "routed" is the sequencer's final design from the flow; "RTL" is the sequencer's testbench in Icarus. Each model_trip figure is the Python model's trip point less the transistors' (extracted core). Mismatch rows give the range of 20 fixed-seed samples at typical. Stretch rows gate nothing, and their records and those of the doubler rows show them out of reach (section Open rows).
 
 | row | bench | limit | typical | slow_cold | fast_hot | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | ramp | at least 1 cycle | 4 |  |  | extracted core | CI 090d497 | met |
-| function_corners | ramp | at least 1 cycle | 4 | 4 | 3 | extracted core | CI 090d497 | met |
-| harvest_cycles | harvest | at least 3 cycles in 20 periods | 39 | 38 | 39 | extracted core | CI 090d497 | met |
-| startup | startup | at most 1000 us | 292 | 316 | 284 | extracted core | CI 090d497 | met |
-| quiescent_power | quiescent | at most 8 nW, CLK stopped or running | 6.88 |  |  | extracted core | CI 090d497 | met |
-| quiescent_power_stretch | quiescent | at most 5 nW (stretch), CLK stopped or running | 6.88 |  |  | extracted core | CI 090d497 | missed (stretch), out of reach |
-| offset_before_trim | trim_mc | 3 sigma in mV at VMEMS, reported (stretch) | -109 to 175 |  |  | extracted core | CI 090d497 | reported |
-| trip_mismatch | trim_mc | within 40 mV on 20 samples | -9.58 to 14 |  |  | extracted core | CI 090d497 | met |
-| trip_corners | trip | within 120 mV | -11.2 | -9.68 | 53.8 | extracted core | CI 090d497 | met |
-| hysteresis | hysteresis | 20 to 60 mV | 26.5 | 25.2 | 29.7 | extracted core | CI 090d497 | met |
-| delay | delay | at most 200 us | 145 | 139 | 162 | extracted core | CI 090d497 | met |
-| input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 458 | 433 | 497 | extracted core | CI 090d497 | missed (stretch), out of reach |
-| model_trip | model | within 15 mV | 0.518 | 0.385 | 2.39 | model against extracted core | CI 090d497 | met |
-| logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | CI 090d497 | met |
-| logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | CI 090d497 | met |
-| logic_route | logic_flow | 0 violations | 0 |  |  | routed | CI 090d497 | met |
-| logic_setup | logic_flow | at least 0 ns, slow and fast, 5% derate | 12258 |  |  | routed | CI 090d497 | met |
-| logic_hold | logic_flow | at least 0 ns, slow and fast, 5% derate | 0.162 |  |  | routed | CI 090d497 | met |
-| doubler_reverse | doubler_dc | at most 30 pA |  | 0.0356 | 194 | schematic | CI 090d497 | missed, out of reach |
-| doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 390 | 240 | schematic | CI 090d497 | missed, out of reach |
-| doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 181 | schematic | CI 090d497 | met |
-| hold_step | divider | at most 1 mV | 0.177 | 0.222 | 0.442 | extracted core | CI 090d497 | met |
-| injection | injection | at most 1 pA | 0.00741 |  | 0.563 | extracted core | CI 090d497 | met |
-| forward_bias | injection | at most 200 mV |  |  | 111 | extracted core | CI 090d497 | met |
-| clear_forward_bias | clear_edge | at most 200 mV at 27 and 70 C | 178 |  | 110 | extracted core | CI 090d497 | met |
-| hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 25.7 to 27.1 |  |  | extracted core | CI 090d497 | met |
-| switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | schematic | CI 090d497 | met |
-| shifter_static | lshift | at most 30 pA | 0.019 to 0.0349 | 0.00681 to 0.0108 | 0.526 to 1.04 | schematic | CI 090d497 | met |
-| logic_leakage | logic_flow | at most 1.5 nW (Liberty, typical) | 1.39 |  |  | routed | CI 090d497 | met |
-| trim_lsb | array (sense_core) | 22.5 to 27.5 mV | 25.3 | 25.3 | 25.4 | layout | CI 090d497 | met |
-| tap_ratio | array (sense_core) | 0.22 to 0.30 | 0.262 | 0.261 | 0.263 | layout | CI 090d497 | met |
-| tail_current | mirror (sense_core) | 1.8 to 2.2 nA | 2.01 | 2 | 2.19 | layout | CI 090d497 | met |
-| comparator_hysteresis | comparator_alone (sense_core) | 20 to 60 mV | 31.6 | 29.4 | 35.6 | layout | CI 090d497 | met |
-| tie_distance | lub (sense_core) | at most 20 um | 12 |  |  | layout | CI 090d497 | met |
-| wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | CI 090d497 | met |
-| doubler_reverse | doubler_dc (doubler) | at most 30 pA |  | 0.038 | 128 | extracted doubler | CI 090d497 | missed, out of reach |
-| doubler_forward | doubler_dc (doubler) | at most 350 mV at 200 nA |  | 389 | 238 | extracted doubler | CI 090d497 | missed, out of reach |
-| doubler_gain | doubler_pump (doubler) | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 180 | extracted doubler | CI 090d497 | met |
-| collected_share | doubler_well (doubler) | at most 1 % of the D1 current | 0.0879 | 0.0376 | 0.455 | extracted doubler | CI 090d497 | met |
-| wide_line_space | wide_space (doubler) | 0 violations | 0 |  |  | extracted doubler | CI 090d497 | met |
+| function_typical | ramp | at least 1 cycle | 4 |  |  | extracted core | CI 099d829 | met |
+| function_corners | ramp | at least 1 cycle | 4 | 4 | 3 | extracted core | CI 099d829 | met |
+| harvest_cycles | harvest | at least 3 cycles in 20 periods | 39 | 38 | 39 | extracted core | CI 099d829 | met |
+| startup | startup | at most 1000 us | 292 | 316 | 284 | extracted core | CI 099d829 | met |
+| quiescent_power | quiescent | at most 8 nW, CLK stopped or running | 6.88 |  |  | extracted core | CI 099d829 | met |
+| quiescent_power_stretch | quiescent | at most 5 nW (stretch), CLK stopped or running | 6.88 |  |  | extracted core | CI 099d829 | missed (stretch), out of reach |
+| offset_before_trim | trim_mc | 3 sigma in mV at VMEMS, reported (stretch) | -109 to 175 |  |  | extracted core | CI 099d829 | reported |
+| trip_mismatch | trim_mc | within 40 mV on 20 samples | -9.58 to 14 |  |  | extracted core | CI 099d829 | met |
+| trip_corners | trip | within 120 mV | -11.2 | -9.68 | 53.8 | extracted core | CI 099d829 | met |
+| hysteresis | hysteresis | 20 to 60 mV | 26.5 | 25.2 | 29.7 | extracted core | CI 099d829 | met |
+| delay | delay | at most 200 us | 145 | 139 | 162 | extracted core | CI 099d829 | met |
+| input_noise | noise | at most 300 uV rms (stretch, .noise estimate) | 458 | 433 | 497 | extracted core | CI 099d829 | missed (stretch), out of reach |
+| model_trip | model | within 15 mV | 0.518 | 0.385 | 2.39 | model against extracted core | CI 099d829 | met |
+| logic_bench | logic_bench | 0 failures | 0 |  |  | RTL | CI 099d829 | met |
+| logic_reset | logic_bench | 0 unknown outputs | 0 |  |  | RTL | CI 099d829 | met |
+| logic_route | logic_flow | 0 violations | 0 |  |  | routed | CI 099d829 | met |
+| logic_setup | logic_flow | at least 0 ns, slow and fast, 5% derate | 12258 |  |  | routed | CI 099d829 | met |
+| logic_hold | logic_flow | at least 0 ns, slow and fast, 5% derate | 0.162 |  |  | routed | CI 099d829 | met |
+| doubler_reverse | doubler_dc | at most 30 pA |  | 0.0356 | 194 | schematic | CI 099d829 | missed, out of reach |
+| doubler_forward | doubler_dc | at most 350 mV at 200 nA |  | 390 | 240 | schematic | CI 099d829 | missed, out of reach |
+| doubler_gain | doubler_pump | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 181 | schematic | CI 099d829 | met |
+| hold_step | divider | at most 1 mV | 0.177 | 0.222 | 0.442 | extracted core | CI 099d829 | met |
+| injection | injection | at most 1 pA | 0.00741 |  | 0.563 | extracted core | CI 099d829 | met |
+| forward_bias | injection | at most 200 mV |  |  | 111 | extracted core | CI 099d829 | met |
+| clear_forward_bias | clear_edge | at most 200 mV at 27 and 70 C | 178 |  | 110 | extracted core | CI 099d829 | met |
+| hysteresis_mismatch | trim_mc | 20 to 60 mV on 20 samples | 25.7 to 27.1 |  |  | extracted core | CI 099d829 | met |
+| switch_resistance | hswitch | at least 1 MOhm | 3.17 | 3.02 | 3.51 | schematic | CI 099d829 | met |
+| shifter_static | lshift | at most 30 pA | 0.019 to 0.0349 | 0.00681 to 0.0108 | 0.526 to 1.04 | schematic | CI 099d829 | met |
+| logic_leakage | logic_flow | at most 1.5 nW (Liberty, typical) | 1.39 |  |  | routed | CI 099d829 | met |
+| trim_lsb | array (sense_core) | 22.5 to 27.5 mV | 25.3 | 25.3 | 25.4 | layout | CI 099d829 | met |
+| tap_ratio | array (sense_core) | 0.22 to 0.30 | 0.262 | 0.261 | 0.263 | layout | CI 099d829 | met |
+| tail_current | mirror (sense_core) | 1.8 to 2.2 nA | 2.01 | 2 | 2.19 | layout | CI 099d829 | met |
+| comparator_hysteresis | comparator_alone (sense_core) | 20 to 60 mV | 31.6 | 29.4 | 35.6 | layout | CI 099d829 | met |
+| tie_distance | lub (sense_core) | at most 20 um | 12 |  |  | layout | CI 099d829 | met |
+| wide_line_space | wide_space (sense_core) | 0 violations | 0 |  |  | layout | CI 099d829 | met |
+| doubler_reverse | doubler_dc (doubler) | at most 30 pA |  | 0.038 | 128 | extracted doubler | CI 099d829 | missed, out of reach |
+| doubler_forward | doubler_dc (doubler) | at most 350 mV at 200 nA |  | 389 | 238 | extracted doubler | CI 099d829 | missed, out of reach |
+| doubler_gain | doubler_pump (doubler) | 1.5 V to 3.0 V within 700 ms | 207 | 224 | 180 | extracted doubler | CI 099d829 | met |
+| collected_share | doubler_well (doubler) | at most 1 % of the D1 current | 0.0879 | 0.0376 | 0.455 | extracted doubler | CI 099d829 | met |
+| wide_line_space | wide_space (doubler) | 0 violations | 0 |  |  | extracted doubler | CI 099d829 | met |
 
-The quiescent figure is the worst of six runs, codes 7, 8 and 9 with CLK stopped outside the refresh windows and the same codes with CLK running at 32.768 kHz for the whole period. VMEMS and VSTORE are both held at 3.0 V, and each run is averaged over one 100 ms period with one refresh in it, with the routed sequencer and its clock gate. Bench quiescent gave 6.88, 6.65 and 6.50 nW with CLK stopped and 6.88, 6.65 and 6.50 nW with it running (CI run at 090d497, sensing core extracted), so a running CLK costs nothing that the runs resolve. The sequencer's Liberty leakage sums to 1.39 nW (bench logic_flow), but in transistors it idles at 1.24 nA (1.49 nW, `make seq`), so the simulation sits above the Liberty sum that the 1.5 nW budget is written against. The bias currents (IBIAS 0.5 nA, tail 2 nA, second stage 1 nA, cascode replica and output diode 0.25 nA each, hysteresis about 57 pA) take about 5.1 nW at 1.2 V.
+The quiescent figure is the worst of six runs, codes 7, 8 and 9 with CLK stopped outside the refresh windows and the same codes with CLK running at 32.768 kHz for the whole period. VMEMS and VSTORE are both held at 3.0 V, and each run is averaged over one 100 ms period with one refresh in it, with the routed sequencer and its clock gate. Bench quiescent gave 6.88, 6.65 and 6.50 nW with CLK stopped and 6.88, 6.65 and 6.50 nW with it running (CI run at 099d829, sensing core extracted), so a running CLK costs nothing that the runs resolve. The sequencer's Liberty leakage sums to 1.39 nW (bench logic_flow), but in transistors it idles at 1.24 nA (1.49 nW, `make seq`), so the simulation sits above the Liberty sum that the 1.5 nW budget is written against. The bias currents (IBIAS 0.5 nA, tail 2 nA, second stage 1 nA, cascode replica and output diode 0.25 nA each, hysteresis about 57 pA) take about 5.1 nW at 1.2 V.
 
 The offset before trim spans -109 to +175 mV at VMEMS (3 sigma about the mean of 20 samples, mean +32.9 mV, sigma 47.4 mV), inside the trim range. The 20 samples chose codes 3 to 11 and trimmed to within 14.0 mV. The earlier CI run at 4af46bb gave -134 to +162 mV about a mean of +13.8 mV. Its samples were other dies, because the divider switches have since gained the late clear's devices, which draw their own mismatch.
 
@@ -283,7 +283,7 @@ The block runs are these, in the order that bench model makes them:
 
 The thresholds measured on the ramp lie past the static ones by the ramp's lag, s (t0 + sqrt(2Q/s)), about 2 mV at VDIV. The step overdrives are counted from the ramp thresholds, so the static thresholds, t0 and Q are fitted together until the lag agrees with the fit. This is also why the static hysteresis below lies 3 to 4 mV under the figures of bench hysteresis, which are taken on a faster triangle.
 
-Parameters and results of bench model (CI run at 090d497, sensing core extracted; the code comes from the typical search at every corner):
+Parameters and results of bench model (CI run at 099d829, sensing core extracted; the code comes from the typical search at every corner):
 
 | parameter | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -313,7 +313,7 @@ The holds were run once more at a fifth of their maximum step (10 us in place of
 
 ### Trim yield
 
-`python3 -m model.trim_yield --mean MV --sigma MV` gives the share of dies whose offset at code 8 (mV at VMEMS, normal) some code from 0 to 15 trims to within 40 mV. Code c moves the trip point by (c - 8) steps, so at 25 mV a step the offsets from -215 to +240 mV can be trimmed. The mismatch run of bench trim_mc (CI run at 090d497) gives a mean of +32.9 mV and a sigma of 47.4 mV (-109 to +175 mV as 3 sigma about the mean), and the command then gives a yield of 0.999994, about 6 ppm of dies lost, at a step of 25 mV. The bench model does not read these figures, so the command takes them as arguments.
+`python3 -m model.trim_yield --mean MV --sigma MV` gives the share of dies whose offset at code 8 (mV at VMEMS, normal) some code from 0 to 15 trims to within 40 mV. Code c moves the trip point by (c - 8) steps, so at 25 mV a step the offsets from -215 to +240 mV can be trimmed. The mismatch run of bench trim_mc (CI run at 099d829) gives a mean of +32.9 mV and a sigma of 47.4 mV (-109 to +175 mV as 3 sigma about the mean), and the command then gives a yield of 0.999994, about 6 ppm of dies lost, at a step of 25 mV. The bench model does not read these figures, so the command takes them as arguments.
 
 ## Runs outside CI
 
@@ -374,9 +374,9 @@ The equations are integrated by SciPy's LSODA between the controller's events, w
 | delay | 145 us for both decisions | bench delay at typical, CI run in Results |
 | switch | 3.17 MOhm at VSG 3 V and VSD 0.1 V, threshold 1.17 V | on resistance from bench hswitch at typical (CI run in Results). The threshold reproduces the same bench's discharge of 1 nF from 3.0 V into 2.0 V, 196 mV/ms at typical (a run of hswitch outside CI, schematic). |
 | edge charge | 1.38 pC from VMEMS at each switch edge | bench lshift at typical (schematic, run outside CI), the larger of its two edges |
-| quiescent draw | 6.88 nW | bench quiescent at typical, the worst of codes 7 to 9 with CLK stopped or running (CI run at 090d497, sensing core extracted) |
+| quiescent draw | 6.88 nW | bench quiescent at typical, the worst of codes 7 to 9 with CLK stopped or running (CI run at 099d829, sensing core extracted) |
 
-These are the model's own defaults, used by `make harvest-sweep`. In CI the bench model runs the harvest bench's 20 periods once at each corner, after its fit. There the rising threshold, the divider ratio at the trimmed code, the hysteresis and the delay (the mean of both edges at 10 mV, to the switch gate) come from the block runs at that corner, and the other parameters keep the values above. Its figures at the three corners are in the table of section Python model (CI run at 090d497).
+These are the model's own defaults, used by `make harvest-sweep`. In CI the bench model runs the harvest bench's 20 periods once at each corner, after its fit. There the rising threshold, the divider ratio at the trimmed code, the hysteresis and the delay (the mean of both edges at 10 mV, to the switch gate) come from the block runs at that corner, and the other parameters keep the values above. Its figures at the three corners are in the table of section Python model (CI run at 099d829).
 
 ### Agreement with the transistors
 
@@ -389,7 +389,7 @@ Before any sweep the model has to reproduce the harvest bench: 20 periods at 56 
 | charge into VSTORE (nC) | 8.41 | 8.42 | |
 | VMEMS peak (V) | 3.041 | 3.020 | |
 
-The model figures come from the run of `make harvest-sweep` below. The transistors' cycles and VSTORE gain come from bench harvest at typical in the CI run at 090d497 (sensing core extracted, the other blocks schematic). Their charge into VSTORE and VMEMS peak come from a copy of that deck on the revision before the tail park, whose comparator had 24.9 mV of hysteresis and 121 us of delay, and which gave 39 cycles and 36.72 mV as well. The charge was taken from the VSTORE waveform, as the gain plus the load's charge.
+The model figures come from the run of `make harvest-sweep` below. The transistors' cycles and VSTORE gain come from bench harvest at typical in the CI run at 099d829 (sensing core extracted, the other blocks schematic). Their charge into VSTORE and VMEMS peak come from a copy of that deck on the revision before the tail park, whose comparator had 24.9 mV of hysteresis and 121 us of delay, and which gave 39 cycles and 36.72 mV as well. The charge was taken from the VSTORE waveform, as the gain plus the load's charge.
 
 Note that the VSTORE gain is the small difference between the charge delivered and the load's 7.2 nC, so 20 % of the gain is about 3 % of the charge. The first version of the model left out the 2 pF on P1 and P2 and used a linear switch. It gave 40 cycles and 55.6 mV, because without a path to ground the doubler's capacitor chain carries no current between conductions and VMEMS never sags. The transistor VMEMS sags by about 4.5 mV per ms while P1 and P2 swing.
 
