@@ -1,7 +1,7 @@
 current_design refresh_seq
 
 # CLOCK
-# 32.768 kHz. GCLK comes from the macro's clock gate 1 to 3 ns after the CLK pin, which is left out,
+# 32.768 kHz. GCLK comes from the macro's clock gate 1.1 to 3.2 ns after the CLK source, which is left out,
 # because every path launched by the flip-flops has microseconds of slack.
 create_clock -name clk -period 30517.6 [get_ports GCLK]
 
